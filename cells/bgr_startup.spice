@@ -1,0 +1,13 @@
+.subckt bgr_startup VDD VSS VREF PB
+
+* SENSE
+* The pull-up stack is gated by VREF, so no gate sees the full supply once the core runs.
+xmu1 KX VREF u1 VDD sg13_hv_pmos w=1u l=10u             ; four long devices: under 1 uA when VREF is up
+xmu2 u1 VREF u2 VDD sg13_hv_pmos w=1u l=10u
+xmu3 u2 VREF u3 VDD sg13_hv_pmos w=1u l=10u
+xmu4 u3 VREF VDD VDD sg13_hv_pmos w=1u l=10u
+xms KX VREF VSS VSS sg13_hv_nmos w=2u l=4u              ; trip about 0.15 V over threshold, above every V_BE
+
+* KICK
+xmk PB KX VSS VSS sg13_hv_nmos w=4u l=1u                ; full-swing gate, so L above 0.6 um
+.ends bgr_startup
