@@ -55,6 +55,8 @@ write_file [file join $root cells tgtree.spice] $text
 
 # CORE UNIT ROWS
 # One instance per unit: the kit draws the I_S mismatch per instance, whatever Nx.
+# Self-heating is off: each unit dissipates well under 1 uW, and the thermal node
+# stalls the operating point at low current.
 set r1_units 8
 set r2_units 55
 set rows ""
@@ -67,7 +69,7 @@ foreach {name top bottom count} [list r1 NR VBE8 $r1_units r2 VREF QO $r2_units]
 }
 foreach {name node count} {q1 VBE1 32 q8 VBE8 256 qo QO 16} {
     for {set i 0} {$i < $count} {incr i} {
-        append rows "x${name}_$i $node $node VSS VSS npn13G2 Nx=1\n"
+        append rows "x${name}_$i $node $node VSS VSS npn13G2 Nx=1 selft=0\n"
     }
 }
 set path [file join $root cells bgr_core.spice]

@@ -1,0 +1,40 @@
+* outbuf loop gain, capacitive and tester loads
+.param cload=100p tester=1
+vdd vdd 0 {vdd}
+
+* BIAS AND REFERENCE
+xcore vdd 0 vref vbe1 vbe8 pb pc bgr_core
+xstart vdd 0 vref pb bgr_startup
+xfilter vref inp 0 noise_filter
+
+* BUFFER AND LOAD
+* The loop is broken between out and inn by vloop. With tester = 0 the pin network hangs on 1 TOhm.
+xdut vdd 0 inp inn out pb pc outbuf
+vloop inn out dc 0 ac 1
+cload out 0 {cload}
+rtester out pin {1k + (1 - tester)*1e12}
+ctester pin 0 100p
+
+.control
+* DC figures are read from the devices after the sweep, which saves a second operating point.
+ac dec 20 0.1 1g
+let tail_ua = 1e6*@n.xdut.xmtail.nsg13_hv_pmos[ids]
+let offset_uv = 1e6*(@n.xdut.xmpp.nsg13_hv_pmos[vgs] - @n.xdut.xmpn.nsg13_hv_pmos[vgs])
+let tail_mirror_margin_v = @n.xdut.xmtail.nsg13_hv_pmos[vds] - @n.xdut.xmtail.nsg13_hv_pmos[vdss]
+let tail_cascode_margin_v = @n.xdut.xmtailc.nsg13_hv_pmos[vds] - @n.xdut.xmtailc.nsg13_hv_pmos[vdss]
+print tail_ua offset_uv tail_mirror_margin_v tail_cascode_margin_v
+
+let loop = -v(out)/v(inn)
+let loop_db = db(loop)
+let loop_deg = 180/pi*cph(loop)
+meas ac dc_gain_db find loop_db at=0.1
+meas ac ugf_hz when loop_db=0 fall=1
+meas ac phase_deg find loop_deg at=ugf_hz
+meas ac f180_hz when loop_deg=-180 fall=1
+meas ac gain_at_f180_db find loop_db at=f180_hz
+let phase_margin_deg = 180 + phase_deg
+let gain_margin_db = -gain_at_f180_db
+print phase_margin_deg gain_margin_db
+rusage all
+.endc
+.end

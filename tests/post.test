@@ -1,0 +1,135 @@
+package require tcltest 2.5
+namespace import tcltest::*
+
+set here [file dirname [file normalize [info script]]]
+set scripts [file join [file dirname $here] scripts]
+set cases [file join $here cases]
+
+# POST SCRIPT RUNNER
+# Returns the exit status, stdout and stderr of one post script run on a
+# case folder, or with SIGNOFF_DIR unset when the folder is empty.
+
+proc run_post {script folder} {
+    set saved [array get ::env SIGNOFF_DIR]
+    if {$folder eq ""} {
+        unset -nocomplain ::env(SIGNOFF_DIR)
+    } else {
+        set ::env(SIGNOFF_DIR) $folder
+    }
+    set error_file [makeFile {} post.stderr]
+    set channel [open |[list [info nameofexecutable] $script 2> $error_file] r]
+    set output [read $channel]
+    set status 0
+    if {[catch {close $channel} message options]} {
+        set code [dict get $options -errorcode]
+        if {[lindex $code 0] ne "CHILDSTATUS"} {
+            return -options $options $message
+        }
+        set status [lindex $code 2]
+    }
+    unset -nocomplain ::env(SIGNOFF_DIR)
+    array set ::env $saved
+    set error_channel [open $error_file r]
+    set errors [read $error_channel]
+    close $error_channel
+    removeFile post.stderr
+    return [list $status [string trim $output] [string trim $errors]]
+}
+
+proc figure {output name} {
+    if {![regexp -line "^$name = (\\S+)\$" $output -> value]} {
+        return "no $name line"
+    }
+    return $value
+}
+
+proc near {expected actual {tolerance 1e-5}} {
+    if {![string is double -strict $actual]} {
+        return 0
+    }
+    expr {abs($actual - $expected) <= $tolerance * max(1.0, abs($expected))}
+}
+customMatch near near
+
+# TC_POST
+
+test tc-post-parabola {the curvature case gives its box TC} -body {
+    lassign [run_post $scripts/tc_post.tcl $cases/tc_parabola] status output errors
+    list $status [near [expr {(1.25 - 1.23555) / (1.24955 * 165) * 1e6}] [figure $output tc_ppm]] $errors
+} -result {0 1 {}}
+
+test tc-post-ngspice {ngspice's own sweep of a resistor divider gives its TC} -body {
+    lassign [run_post $scripts/tc_post.tcl $cases/wrdata] status output errors
+    set hot [expr {3.3 / (2 + 1e-3 * 98)}]
+    set cold [expr {3.3 / (2 - 1e-3 * 67)}]
+    set nominal [expr {3.3 / (2 - 1e-3 * 2)}]
+    list $status [near [expr {($cold - $hot) / ($nominal * 165) * 1e6}] [figure $output tc_ppm]] $errors
+} -result {0 1 {}}
+
+test tc-post-wall-time {the rusage elapsed time is printed as wall time} -body {
+    lassign [run_post $scripts/tc_post.tcl $cases/tc_parabola] status output errors
+    figure $output wall_time_s
+} -result 12.5
+
+test tc-post-no-wall-time {no time line without rusage in the log} -body {
+    lassign [run_post $scripts/tc_post.tcl $cases/wrdata] status output errors
+    figure $output wall_time_s
+} -result {no wall_time_s line}
+
+test tc-post-missing {a missing tc.dat fails with a message and no figure} -body {
+    run_post $scripts/tc_post.tcl $cases/tc_missing
+} -match glob -result {1 {} {tc_post: *tc_missing/tc.dat: no such file}}
+
+test tc-post-nan {a nan in the sweep fails} -body {
+    run_post $scripts/tc_post.tcl $cases/tc_nan
+} -match glob -result {1 {} {tc_post: *tc.dat line 22: vref is nan, not a finite number}}
+
+test tc-post-short {a sweep that stops short of 125 C fails} -body {
+    run_post $scripts/tc_post.tcl $cases/tc_short_sweep
+} -match glob -result {1 {} {tc_post: *sweep covers -40.0 to 100.0 C, not -40 to 125 C}}
+
+test tc-post-column {a file without vref fails} -body {
+    run_post $scripts/tc_post.tcl $cases/tc_wrong_column
+} -match glob -result {1 {} {tc_post: *no column vref (found temp-sweep v(vout))}}
+
+test tc-post-unset {an unset SIGNOFF_DIR fails} -body {
+    run_post $scripts/tc_post.tcl {}
+} -result {1 {} {tc_post: SIGNOFF_DIR is not set}}
+
+# DAC_POST
+
+test dac-post-bow {the bowed DAC gives its endpoint INL} -body {
+    lassign [run_post $scripts/dac_post.tcl $cases/dac_bow] status output errors
+    list $status [near [expr {4e-6 * 31 * 32 / 0.009375}] [figure $output inl_lsb]] $errors
+} -result {0 1 {}}
+
+test dac-post-ngspice {ngspice's own 64-code loop of an ideal DAC gives zero INL} -body {
+    lassign [run_post $scripts/dac_post.tcl $cases/wrdata] status output errors
+    list $status [near 0.0 [figure $output inl_lsb] 1e-9] $errors
+} -result {0 1 {}}
+
+test dac-post-missing-code {a skipped code fails} -body {
+    run_post $scripts/dac_post.tcl $cases/dac_missing_code
+} -match glob -result {1 {} {dac_post: *code 18.0 where code 17 was expected*}}
+
+test dac-post-inf {an infinite output fails} -body {
+    run_post $scripts/dac_post.tcl $cases/dac_inf
+} -match glob -result {1 {} {dac_post: *dac.dat line 22: vout is inf, not a finite number}}
+
+test dac-post-truncated {a file cut off inside its last row fails} -body {
+    run_post $scripts/dac_post.tcl $cases/dac_truncated
+} -match glob -result {1 {} {dac_post: *dac.dat line 65: 1 fields, expected 2 (code vout)}}
+
+test dac-post-wrong-file {a temperature sweep in place of the DAC file fails} -body {
+    run_post $scripts/dac_post.tcl $cases/dac_swapped
+} -match glob -result {1 {} {dac_post: *no column code (found temp-sweep vref)}}
+
+test dac-post-few-codes {a file with only the first codes fails} -body {
+    run_post $scripts/dac_post.tcl $cases/dac_few_codes
+} -match glob -result {1 {} {dac_post: *2 codes, expected 64}}
+
+test dac-post-unset {an unset SIGNOFF_DIR fails} -body {
+    run_post $scripts/dac_post.tcl {}
+} -result {1 {} {dac_post: SIGNOFF_DIR is not set}}
+
+cleanupTests
