@@ -1,24 +1,60 @@
-* DAC transfer, 64 codes at DC
-.include benches/include/static.inc
+* DAC transfer: 64 codes held 50 us each, VOUT read at the end of each code
+.include top/segref.spice
+
+* SUPPLIES
+vsupply vdd 0 {vdd}
+vlogic vddl 0 {vddl}
+
+* CODE COUNTER
+* Bit k toggles every 2^k codes, so the code counts up from 0 at 50 us a step, with
+* 1 ns edges and 100 Ohm of driver resistance. Each step is one LSB, and 50 us is
+* over three filter time constants at ss_cold, so every code lags by the same part
+* of an LSB and the endpoint fit takes it out.
+vcode0 code0_drive 0 pulse(0 {vddl} 50u 1n 1n 49.999u 100u)
+vcode1 code1_drive 0 pulse(0 {vddl} 100u 1n 1n 99.999u 200u)
+vcode2 code2_drive 0 pulse(0 {vddl} 200u 1n 1n 199.999u 400u)
+vcode3 code3_drive 0 pulse(0 {vddl} 400u 1n 1n 399.999u 800u)
+vcode4 code4_drive 0 pulse(0 {vddl} 800u 1n 1n 799.999u 1600u)
+vcode5 code5_drive 0 pulse(0 {vddl} 1600u 1n 1n 1599.999u 3200u)
+rcode0 code0_drive code0 100
+rcode1 code1_drive code1 100
+rcode2 code2_drive code2 100
+rcode3 code3_drive code3 100
+rcode4 code4_drive code4 100
+rcode5 code5_drive code5 100
+ren0 0 en0 100
+ren1 0 en1 100
+ren2 0 en2 100
+ren3 0 en3 100
+
+* DEVICE AND LOADS
+xdut vdd vddl 0 code0 code1 code2 code3 code4 code5 en0 en1 en2 en3 vout tpin segref
+cload vout 0 100p
+rtester tpin tester 1k
+ctester tester 0 100p
 
 .control
-* Vectors made before the first analysis live in the const plot, which every
-* operating point of the loop can still write into.
+* Vectors made before the first analysis live in the const plot.
 let code = vector(64)
-let vout = vector(64)
-let vref = vector(64)
+let vout_code = vector(64)
+let vref_code = vector(64)
+
+* A 2 us step is fine enough for a filter of 10 us and halves the run time.
+save vout xdut.vref
+tran 2u 3200u
+linearize vout xdut.vref
 let index = 0
 while index < 64
-  alterparam code = $&index
-  reset
-  op
-  let vout[index] = v(vout)
-  let vref[index] = v(xdut.vref)
+  let point = (index + 1) * 25 - 1
+  let const.vout_code[index] = vout[point]
+  let const.vref_code[index] = v(xdut.vref)[point]
   let index = index + 1
 end
 
 setplot const
 setscale code
+let vout = vout_code
+let vref = vref_code
 set wr_singlescale
 set wr_vecnames
 wrdata dac.dat vout vref

@@ -3,16 +3,14 @@
 .include benches/include/code63.inc
 
 .control
-op
-let vref_dc = v(xdut.vref)
-
 tran 0.5u 500u
 meas tran idd_avg avg i(vsupply) from=400u to=500u
 meas tran iddl_avg avg i(vlogic) from=400u to=500u
 meas tran vref_end find v(xdut.vref) at=500u
+meas tran vref_dc find v(vref_dc) at=500u
 let idd_ua = -(idd_avg + iddl_avg) * 1e6
 let iddl_ua = -iddl_avg * 1e6
-let vref_settle_pct = abs(vref_end - op1.vref_dc) / op1.vref_dc * 100
+let vref_settle_pct = abs(vref_end - vref_dc) / vref_dc * 100
 print idd_ua iddl_ua vref_settle_pct
 rusage all
 .endc

@@ -5,11 +5,9 @@
 vdd vdd 0 {vdd}
 vddl vddl 0 pwl(0 {vddl} 8u {vddl} 9u 0)
 
-* CORE STAND-INS
-vref vref_source 0 1.2
-rref vref_source vref 10k
-bpb pb 0 i=15u*(temper+273.15)/300.15
-xpb pb pb vdd vdd sg13_hv_pmos w=160u l=10u
+* CORE
+xcore vdd 0 vref vbe1 vbe8 pb pc bgr_core
+xstart vdd 0 vref pb bgr_startup
 
 * RAIL AND DETECTOR
 xrail vdd 0 vref pb vrail hvrail
@@ -38,7 +36,7 @@ xwire2 outb 0 cparasitic c=100f
 
 .control
 set num_threads=1
-tran 1n 14u
+tran 5n 14u
 meas tran rail_v find v(vrail) at=1.9u
 let half_rail = rail_v/2
 meas tran vddl_v find v(vddl) at=1.9u

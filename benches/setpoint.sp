@@ -3,22 +3,19 @@
 
 * CODE SEQUENCE
 * 63 until 500 us, then 0, 21 and 42 for 200 us each, with 1 ns edges.
-vcode0 code0_drive 0 dc {vddl} pwl(0 0 100u {vddl} 500u {vddl} 500.001u 0 700u 0 700.001u {vddl} 900u {vddl} 900.001u 0)
-vcode1 code1_drive 0 dc {vddl} pwl(0 0 100u {vddl} 500u {vddl} 500.001u 0 700u 0 700.001u 0 900u 0 900.001u {vddl})
-vcode2 code2_drive 0 dc {vddl} pwl(0 0 100u {vddl} 500u {vddl} 500.001u 0 700u 0 700.001u {vddl} 900u {vddl} 900.001u 0)
-vcode3 code3_drive 0 dc {vddl} pwl(0 0 100u {vddl} 500u {vddl} 500.001u 0 700u 0 700.001u 0 900u 0 900.001u {vddl})
-vcode4 code4_drive 0 dc {vddl} pwl(0 0 100u {vddl} 500u {vddl} 500.001u 0 700u 0 700.001u {vddl} 900u {vddl} 900.001u 0)
-vcode5 code5_drive 0 dc {vddl} pwl(0 0 100u {vddl} 500u {vddl} 500.001u 0 700u 0 700.001u 0 900u 0 900.001u {vddl})
+vcode0 code0_drive 0 pwl(0 0 100u {vddl} 500u {vddl} 500.001u 0 700u 0 700.001u {vddl} 900u {vddl} 900.001u 0)
+vcode1 code1_drive 0 pwl(0 0 100u {vddl} 500u {vddl} 500.001u 0 700u 0 700.001u 0 900u 0 900.001u {vddl})
+vcode2 code2_drive 0 pwl(0 0 100u {vddl} 500u {vddl} 500.001u 0 700u 0 700.001u {vddl} 900u {vddl} 900.001u 0)
+vcode3 code3_drive 0 pwl(0 0 100u {vddl} 500u {vddl} 500.001u 0 700u 0 700.001u 0 900u 0 900.001u {vddl})
+vcode4 code4_drive 0 pwl(0 0 100u {vddl} 500u {vddl} 500.001u 0 700u 0 700.001u {vddl} 900u {vddl} 900.001u 0)
+vcode5 code5_drive 0 pwl(0 0 100u {vddl} 500u {vddl} 500.001u 0 700u 0 700.001u 0 900u 0 900.001u {vddl})
 ven0 en0_drive 0 0
 ven1 en1_drive 0 0
 ven2 en2_drive 0 0
 ven3 en3_drive 0 0
 
 .control
-op
-let vref_dc = v(xdut.vref)
-
-save vout xdut.vref
+save vout xdut.vref vref_dc
 tran 0.5u 1100u
 
 * ERROR AT THE END OF EACH CODE
@@ -35,7 +32,8 @@ let error_0 = abs(vout_0 - vref_0 * 64 / 128) / (vref_0 / 128)
 let error_21 = abs(vout_21 - vref_21 * 85 / 128) / (vref_21 / 128)
 let error_42 = abs(vout_42 - vref_42 * 106 / 128) / (vref_42 / 128)
 let error_lsb = max(max(error_63, error_0), max(error_21, error_42))
-let vref_settle_pct = abs(vref_42 - op1.vref_dc) / op1.vref_dc * 100
+meas tran vref_dc find v(vref_dc) at=1100u
+let vref_settle_pct = abs(vref_42 - vref_dc) / vref_dc * 100
 print error_63 error_0 error_21 error_42 error_lsb vref_settle_pct
 rusage all
 .endc

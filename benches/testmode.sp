@@ -22,9 +22,6 @@ aout [code5_d code4_d code3_d code2_d code1_d code0_d en3_d en2_d en1_d en0_d]
 + en3_drive en2_drive en1_drive en0_drive] to_analog
 
 .control
-op
-let vref_dc = v(xdut.vref)
-
 tran 0.5u 1360u
 
 * SETTLED NODES AT EN = 0
@@ -62,7 +59,8 @@ let code_error_42 = abs(pin_code42 - vref_code42 * 106 / 128) / (vref_code42 / 1
 let code_error_63 = abs(pin_code63 - vref_code63 * 127 / 128) / (vref_code63 / 128)
 let code_error_lsb = max(max(code_error_0, code_error_21), max(code_error_42, code_error_63))
 let channel_error_mv = 1000 * max(max(abs(pin_vbe1 - vbe1_rest), abs(pin_vbe8 - vbe8_rest)), max(abs(pin_vref - vref_rest), abs(pin_code63 - vout_rest)))
-let vref_settle_pct = abs(vref_code63 - op1.vref_dc) / op1.vref_dc * 100
+meas tran vref_dc find v(vref_dc) at=1349u
+let vref_settle_pct = abs(vref_code63 - vref_dc) / vref_dc * 100
 print pin_error_mv code_error_lsb channel_error_mv vref_settle_pct
 
 * DEVICE VOLTAGES

@@ -20,6 +20,8 @@ xcc gate VRAIL cap_cmim w=80u l=80u                     ; 9.6 pF Miller cap, 62 
 xpd1 pd1 VSS gate VDD sg13_hv_pmos w=0.3u l=40u         ; with xpd2, pulls the pass gate to a threshold when the core is off
 xpd2 VSS VSS pd1 VDD sg13_hv_pmos w=0.3u l=40u          ; series pair keeps the steady pull under 0.2 uA
 
+xcl gate gate VDD VDD sg13_hv_pmos w=1u l=4u             ; clamp: the gate never falls far below VDD, so it slews little when a rising VDD passes the set point
+
 * DIVIDER
 * Fifteen units over eight put the rail at 2.9 times V_REF, about 3.05 V.
 xrt1 VRAIL t1 VSS rhigh w=0.5u l=19u b=1                ; 0.25 MOhm unit, 0.13 uA through the divider

@@ -3082,6 +3082,16 @@ if hv_v > hv_vmax
   let hv_vmax = hv_v
   set hv_worst = "xdut.xrail.xpd2 vds"
 end
+let hv_v = vecmax(abs(v(xdut.xrail.gate) - v(vdd)))
+if hv_v > hv_vmax
+  let hv_vmax = hv_v
+  set hv_worst = "xdut.xrail.xcl vgs"
+end
+let hv_v = vecmax(abs(v(xdut.xrail.gate) - v(vdd)))
+if hv_v > hv_vmax
+  let hv_vmax = hv_v
+  set hv_worst = "xdut.xrail.xcl vds"
+end
 let hv_v = vecmax(abs(v(xdut.xdetect.up1) - v(xdut.vrail)))
 if hv_v > hv_vmax
   let hv_vmax = hv_v

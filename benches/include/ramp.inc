@@ -1,10 +1,13 @@
 * Whole-circuit fixture for transient benches: 100 us ramp of both supplies.
-* The DC values give the correct-state operating point that each run checks against.
 .include top/segref.spice
 
+* A gmin of 0.1 nS carries the core through its start-up kick, where the default 1 pS
+* stops on a timestep too small. It lowers V_REF by about 0.5 mV at 27 C.
+.option gmin=1e-10
+
 * SUPPLIES
-vsupply vdd 0 dc {vdd} pwl(0 0 100u {vdd})
-vlogic vddl 0 dc {vddl} pwl(0 0 100u {vddl})
+vsupply vdd 0 pwl(0 0 100u {vdd})
+vlogic vddl 0 pwl(0 0 100u {vddl})
 
 * DEVICE AND LOADS
 xdut vdd vddl 0 code0 code1 code2 code3 code4 code5 en0 en1 en2 en3 vout tpin segref
@@ -21,3 +24,10 @@ ren0 en0_drive en0 100
 ren1 en1_drive en1 100
 ren2 en2_drive en2 100
 ren3 en3_drive en3 100
+
+* CORRECT-STATE REFERENCE
+* A second core on a steady supply settles in its operating point to the correct-state
+* V_REF of this corner; each run holds the device's settled V_REF against it.
+vsupply_ref vdd_ref 0 {vdd}
+xref_core vdd_ref 0 vref_dc ref_vbe1 ref_vbe8 ref_pb ref_pc bgr_core
+xref_start vdd_ref 0 vref_dc ref_pb bgr_startup

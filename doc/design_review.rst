@@ -1,0 +1,152 @@
+Design review
+=============
+
+The plan was read by reviewers who had no part in it. They worked concrete cases
+through it by hand and reported only faults they could show. A second reading of
+the plan added four cases. Each serious case is listed here with the row or run
+that covers it. Rows named without a configuration are in ``signoff/segref.toml``
+or its included limits, and run in CI through ``signoff run``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - 1
+     - With the NMOS diode over R1 and Q8 and the mirror input over Q1, a current
+       step comes back about 1.9 times larger. The PTAT point repels, and the core
+       runs to its rail after the kick.
+     - serious
+     - The NMOS diode sits over Q1 and the mirror input over the R1 branch. The
+       loop gain is about 0.6.
+     - Row ``core_loop_gain`` (bench core_loop, every corner). The bench also prints
+       both branch currents.
+   * - 2
+     - The kit draws a 10 % I_S mismatch for each npn13G2 instance whatever its
+       emitter count. One Q1 against one Q8 of Nx = 8 gives about 26 mV of V_REF
+       sigma.
+     - serious
+     - Q1 is 32 instances, Q8 256 and the output diode 16, each with Nx = 1. The
+       NMOS pair is 2000 um2 a device.
+     - Row ``vref_sigma`` (bench mismatch, 30 samples).
+   * - 3
+     - A 500 um2 NMOS pair alone gives about 38 uVrms of flicker at VOUT, and the
+       noise filter passes flicker.
+     - moderate
+     - NMOS pair at 2000 um2 a device, PMOS mirror and output leg at 1600 um2,
+       R1 2 um wide.
+     - Rows ``noise`` and ``noise_stretch`` (bench noise, every corner).
+   * - 4
+     - The drain of the non-diode NMOS follows VDD, so ripple becomes a pair offset
+       that the core multiplies by about 9.4. The output leg had no cascode, and
+       the outbuf input well coupled VDD into the filter node.
+     - serious
+     - Wide-swing cascodes on both pair devices, a cascoded output leg, buffer
+       input wells tied to their sources.
+     - Row ``psrr`` (bench psrr, every corner).
+   * - 5
+     - The headroom at ss_cold binds on the NMOS diode branch with body effect
+       (2.57 V), not on the mirror input side.
+     - minor
+     - Budget corrected, 0.43 V of margin.
+     - Every whole-circuit row at ss_cold. The runs at the specification's
+       crossings are not made yet and stand in ``signoff/pending``.
+   * - 6
+     - On channel VOUT the tester's 1 kOhm and 100 pF load outbuf as well. A
+       buffer that just meets 55 deg at 100 pF falls to about 37 deg.
+     - moderate
+     - Outbuf is sized for 200 pF.
+     - Row ``outbuf_phase_margin`` (bench outbuf_loop, 10 and 100 pF, with and
+       without the tester network).
+   * - 7
+     - With 1.22 V of input common mode and body effect, the buffer tail cascode
+       enters triode at ss_cold.
+     - moderate
+     - Each input pair sits in its own well tied to its common source, near weak
+       inversion.
+     - Rows ``refbuf_tail_margin`` and ``outbuf_tail_margin`` (benches refbuf_loop
+       and outbuf_loop, every corner), the saturation margin of the tail cascode.
+   * - 8
+     - At VDD = 3.6 V the latch PMOS, the hold NMOS and the full-swing inverters
+       carry 3.6 V across their gate oxide, over the process's 3.3 V.
+     - serious
+     - Full-swing circuits run from a regulated control rail of about 3.05 V. Hv
+       NMOS with a full-swing gate use L of 0.6 um or more.
+     - Rows ``device_voltage_startup`` and ``device_voltage_testmode`` (ff_hot),
+       the largest gate-source or drain-source voltage of any hv device in the
+       transient.
+   * - 9
+     - At VDD = 3.6 V, VDDL = 1.08 V and -40 C the cross-coupled PMOS is up to 1.65
+       times stronger than at ss_cold, and a latch sized at ss_cold stays stuck.
+     - serious
+     - The shifter is sized at that crossing.
+     - Rows ``lvlshift_flip`` (every corner) and ``lvlshift_flip_crossing``
+       (ss_cold with VDD at 3.6 V).
+   * - 10
+     - At a 20 kHz tester clock each new DAC code is read 0.9 LSB short at
+       ss_cold, while pin against node still agrees.
+     - moderate
+     - Tester clock at 10 kHz or slower. Each code on TPIN is held against
+       (64 + CODE)/128 of V_REF.
+     - Row ``tpin_codes`` (bench testmode).
+   * - 11
+     - A reset from any step went straight to a step with a channel on, so two
+       channels could conduct together through the slow rising edges of the
+       shifters.
+     - moderate
+     - Reset forces step 0 with EN = 0, and EN never moves between two channels.
+     - Row ``ctrl_cosim_jumps`` (the sequencer in co-simulation, across reset).
+       The sequencer's own self-checking bench is not built yet and stands in
+       ``signoff/pending``.
+
+Second reading of the plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - 12
+     - A core resting at the start-up trip point still drives both buffers. Every
+       transient bench that compares VOUT or TPIN with the device's own V_REF
+       reads zero error.
+     - serious
+     - Each transient bench carries a second core on a steady supply, which
+       settles in its operating point to the correct-state V_REF of that corner.
+       The start-up bench takes 127/128 of it as the final value.
+     - Rows ``vref_settled_startup``, ``vref_settled_idle``,
+       ``vref_settled_setpoint`` and ``vref_settled_testmode`` (at most 0.5 %).
+   * - 13
+     - The tester capacitor starts at 0 V. Connected to VBE1 it can pull the core
+       below a low trip point, and the pin then reads the collapsed node.
+     - serious
+     - The trip point lies between the highest V_BE and V_REF at every corner,
+       so the kick restarts a collapsed core. The test-mode bench reads every
+       channel with the tester capacitor starting from 0 V.
+     - Rows ``startup_trip_over_vbe`` and ``startup_trip_under_vref`` (bench
+       core_loop, every corner) and ``tpin_channels``.
+   * - 14
+     - Control lines one diode below VDD reach only 2.2 V at 3.0 V and -40 C,
+       which leaves the tree's transmission gates near threshold.
+     - serious
+     - A regulated control rail (hvrail) at about 3.05 V, at least 2.7 V at
+       VDD = 3.0 V and at most 3.3 V at 3.6 V. The tree and the mux gates take
+       their wells from VDD.
+     - Rows ``control_rail_low``, ``control_rail_high`` and
+       ``control_rail_stress`` (bench hvrail), and ``function`` at ss_cold.
+   * - 15
+     - The step after test is dropped and raised again was undefined, so a tester
+       program could assign every later reading to the wrong channel.
+     - moderate
+     - A low test clears the sequencer to step 0 asynchronously, as rst_n does.
+     - Row ``ctrl_cosim_sequence``. The bench drops test in mid-sequence with and
+       without tck edges while it is low.
