@@ -39,13 +39,13 @@ let code = vector(64)
 let vout_code = vector(64)
 let vref_code = vector(64)
 
-* A 2 us step is fine enough for a filter of 10 us and halves the run time.
+* A largest step of 2 us stopped on "timestep too small" in the core at a code change.
 save vout xdut.vref
-tran 2u 3200u
+tran 1u 3200u
 linearize vout xdut.vref
 let index = 0
 while index < 64
-  let point = (index + 1) * 25 - 1
+  let point = (index + 1) * 50 - 1
   let const.vout_code[index] = vout[point]
   let const.vref_code[index] = v(xdut.vref)[point]
   let index = index + 1

@@ -1,11 +1,10 @@
 * V_REF under mismatch, one sample a run
-.include benches/include/static.inc
+.include benches/include/reference.inc
 
 .control
 op
-let vref_mv = v(xdut.vref) * 1000
-let vout_mv = v(vout) * 1000
-print vref_mv vout_mv
+let vref_mv = v(vref) * 1000
+print vref_mv
 rusage all
 .endc
 .end

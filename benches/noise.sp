@@ -2,6 +2,13 @@
 .include benches/include/static.inc
 
 .control
+* OPERATING POINT
+* Newton first, then no gmin or source stepping. Where Newton fails (at ss, see the design
+* notes) a pseudo-transient runs 300 us, over ten filter time constants.
+optran 1 0 0 0.5u 300u 0
+op
+* The state: V_REF near 1.05 V, VOUT at its code, B0 at the control rail.
+print v(xdut.vref) v(vout) v(xdut.b0) v(xdut.hold)
 noise v(vout) vsupply dec 20 10 100k
 let vn_uvrms = noise2.onoise_total * 1e6
 print vn_uvrms

@@ -2,10 +2,10 @@
 .include benches/include/ramp.inc
 
 * TESTER
-* rst_n rises at 150 us and test at 300 us; tck runs at 10 kHz with its first edge at 350 us.
-vtck tck 0 pulse(0 {vddl} 350u 1n 1n 50u 100u)
+* rst_n rises at 150 us and test at 200 us; tck runs at 10 kHz with its first edge at 250 us.
+vtck tck 0 pulse(0 {vddl} 250u 1n 1n 50u 100u)
 vrst rst_n 0 pwl(0 0 150u 0 150.001u {vddl})
-vtest test 0 pwl(0 0 300u 0 300.001u {vddl})
+vtest test 0 pwl(0 0 200u 0 200.001u {vddl})
 vcode_in code_in 0 pwl(0 0 100u {vddl})
 
 * SEQUENCER
@@ -22,34 +22,34 @@ aout [code5_d code4_d code3_d code2_d code1_d code0_d en3_d en2_d en1_d en0_d]
 + en3_drive en2_drive en1_drive en0_drive] to_analog
 
 .control
-tran 0.5u 1360u
+tran 0.5u 1260u
 
 * SETTLED NODES AT EN = 0
-meas tran vbe1_rest find v(xdut.vbe1) at=290u
-meas tran vbe8_rest find v(xdut.vbe8) at=290u
-meas tran vref_rest find v(xdut.vref) at=290u
-meas tran vout_rest find v(vout) at=290u
+meas tran vbe1_rest find v(xdut.vbe1) at=249u
+meas tran vbe8_rest find v(xdut.vbe8) at=249u
+meas tran vref_rest find v(xdut.vref) at=249u
+meas tran vout_rest find v(vout) at=249u
 
 * READINGS
 * The tester reads its capacitor at the end of each step, just before the next tck edge.
-meas tran pin_vbe1 find v(tester) at=449u
-meas tran node_vbe1 find v(xdut.vbe1) at=449u
-meas tran pin_vbe8 find v(tester) at=649u
-meas tran node_vbe8 find v(xdut.vbe8) at=649u
-meas tran pin_vref find v(tester) at=849u
-meas tran node_vref find v(xdut.vref) at=849u
-meas tran pin_code0 find v(tester) at=1049u
-meas tran node_code0 find v(vout) at=1049u
-meas tran vref_code0 find v(xdut.vref) at=1049u
-meas tran pin_code21 find v(tester) at=1149u
-meas tran node_code21 find v(vout) at=1149u
-meas tran vref_code21 find v(xdut.vref) at=1149u
-meas tran pin_code42 find v(tester) at=1249u
-meas tran node_code42 find v(vout) at=1249u
-meas tran vref_code42 find v(xdut.vref) at=1249u
-meas tran pin_code63 find v(tester) at=1349u
-meas tran node_code63 find v(vout) at=1349u
-meas tran vref_code63 find v(xdut.vref) at=1349u
+meas tran pin_vbe1 find v(tester) at=349u
+meas tran node_vbe1 find v(xdut.vbe1) at=349u
+meas tran pin_vbe8 find v(tester) at=549u
+meas tran node_vbe8 find v(xdut.vbe8) at=549u
+meas tran pin_vref find v(tester) at=749u
+meas tran node_vref find v(xdut.vref) at=749u
+meas tran pin_code0 find v(tester) at=949u
+meas tran node_code0 find v(vout) at=949u
+meas tran vref_code0 find v(xdut.vref) at=949u
+meas tran pin_code21 find v(tester) at=1049u
+meas tran node_code21 find v(vout) at=1049u
+meas tran vref_code21 find v(xdut.vref) at=1049u
+meas tran pin_code42 find v(tester) at=1149u
+meas tran node_code42 find v(vout) at=1149u
+meas tran vref_code42 find v(xdut.vref) at=1149u
+meas tran pin_code63 find v(tester) at=1249u
+meas tran node_code63 find v(vout) at=1249u
+meas tran vref_code63 find v(xdut.vref) at=1249u
 
 * FIGURES
 let pin_error_mv = 1000 * max(max(max(abs(pin_vbe1 - node_vbe1), abs(pin_vbe8 - node_vbe8)), max(abs(pin_vref - node_vref), abs(pin_code0 - node_code0))), max(max(abs(pin_code21 - node_code21), abs(pin_code42 - node_code42)), abs(pin_code63 - node_code63)))
@@ -59,7 +59,7 @@ let code_error_42 = abs(pin_code42 - vref_code42 * 106 / 128) / (vref_code42 / 1
 let code_error_63 = abs(pin_code63 - vref_code63 * 127 / 128) / (vref_code63 / 128)
 let code_error_lsb = max(max(code_error_0, code_error_21), max(code_error_42, code_error_63))
 let channel_error_mv = 1000 * max(max(abs(pin_vbe1 - vbe1_rest), abs(pin_vbe8 - vbe8_rest)), max(abs(pin_vref - vref_rest), abs(pin_code63 - vout_rest)))
-meas tran vref_dc find v(vref_dc) at=1349u
+meas tran vref_dc find v(vref_dc) at=1249u
 let vref_settle_pct = abs(vref_code63 - vref_dc) / vref_dc * 100
 print pin_error_mv code_error_lsb channel_error_mv vref_settle_pct
 

@@ -57,14 +57,70 @@ powered-down state. Each transient bench now carries a second core and start-up 
 a steady supply. It settles in the transient's own operating point, and its
 V_REF (``vref_dc``) is the value every settled V_REF is held against.
 
+At ss_cold that operating point (the powered-down device beside the running copy)
+fails in every fallback, with NaN in the device's nodes. We tried three ways round
+it. Running the transient with ``uic`` from an all-zero state, with the copy started
+from an initial condition near its correct state, passed the startup bench at
+ss_cold but stopped on "timestep too small" at 5 ns at tt in the testmode bench,
+where the XSPICE devices cut trtol to 1. The same with the copy on a 1 us supply
+ramp of its own stopped at 32 us (ss_cold) and 49 us (tt) in an npn13G2 of the
+device's core during its start-up kick. Nodesets on the copy's nodes did not help
+the operating point either. The benches keep the operating point, which converges
+at tt and ff_hot, and the transient rows at ss_cold stand in the pending list.
+
+Operating point at ss
+---------------------
+
+At ss (3.0 V and 3.3 V, -40 C and 27 C) Newton from scratch does not find the
+whole circuit's operating point; gmin stepping and source stepping fail too. Cut
+runs showed that the core with the setpoint chain converges, and so does the core
+with the control rail and the level shifters, but not both together: the shifters
+driving transmission-gate gates is the part that fails. Nodesets on the bias nodes
+and the control nets did not help, nor did itl1=1000, KLU, gmin 1 nS or a different
+rshunt. A nodeset of every node from a settled transient converges in a few
+iterations, so the point exists and Newton holds it.
+
+The noise and psrr benches take their operating point from a pseudo-transient
+(``optran 0 0 0 0.5u 300u 0``): the supplies switch on at t = 0 and the circuit runs
+300 us, over ten filter time constants, and the bench prints V_REF, VOUT, B0 and
+HOLD to show its state. At ss_cold it gives V_REF 1.0453003 V and VOUT 1.0368921 V,
+against 1.0453003 V and 1.0368921 V from Newton with the full nodeset. The tc and
+mismatch benches need only V_REF, so they simulate the core with its start-up, the
+reference buffer and the string, which load V_REF, PB and PC in DC, and Newton
+converges there at every corner.
+
+Start-up stall in the npn13G2
+-----------------------------
+
+At ss_cold the kick pulls PB to 0 V from about VDD = 0.9 V, but no current flows
+until the cascode bias branch (a pnp V_EB and an NMOS V_GS) conducts at about
+1.8 V, 30 us later. Q1 sits at zero current and -40 C all that time, and whole-circuit
+transients stop there on "timestep too small" whenever the largest step is 1 us or
+more, and at 0.5 us in some decks. The dac bench at ss_cold also stopped in Q1 at a
+code change 850 us into its sweep. The core and start-up alone pass the same ramp at
+a 2 us step. This is listed as unmet at ss_cold. A kick that also pulls PC, so the
+cascodes conduct as soon as the supply allows, is the next design step.
+
 DAC sweep
 ---------
 
 The 64-code sweep first re-solved the operating point for each code. At 40 to 60 s
 a point that broke the 5 minute limit on one run. The dac bench is now a transient
-that counts the code up at 50 us a step and reads VOUT at the end of each step.
-The filter lags by the same fraction of an LSB at every code, which the endpoint
-fit removes.
+that starts at code 63 from the noise bench's pseudo-transient operating point and
+counts down at 50 us a step, reading VOUT at the end of each step. Every code below
+63 is entered by a one-LSB step and lags by the same fraction of an LSB, which the
+endpoint fit removes, up to exp(-50/16) = 0.04 LSB at ss_cold for code 63.
+
+Tester capacitor on a core node
+-------------------------------
+
+In the first testmode runs the discharged 100 pF pulled VBE1 from 0.74 V to 0.06 V
+through the mux, and the drain of the NMOS pair device over Q1 spiked to 4.2 V at
+ss_cold for about 10 ns (the 3.8 V of the first device-voltage figure). The core then
+restarted through its kick, and the bench needed 685 s. Each core channel of the mux
+now has 75 kOhm of rhigh in series, so the capacitor draws at most 10 uA and the
+core keeps running. At ss_cold the bench now takes 305 s, and the pin reads within
+0.23 mV of its node.
 
 vddl_detect shoot-through
 -------------------------

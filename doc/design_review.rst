@@ -130,8 +130,10 @@ Second reading of the plan
        below a low trip point, and the pin then reads the collapsed node.
      - serious
      - The trip point lies between the highest V_BE and V_REF at every corner,
-       so the kick restarts a collapsed core. The test-mode bench reads every
-       channel with the tester capacitor starting from 0 V.
+       so the kick restarts a collapsed core. Each core channel of the mux has
+       75 kOhm in series, so the discharged capacitor draws at most 10 uA, under
+       the 15 uA branch current. The test-mode bench reads every channel with the
+       tester capacitor starting from 0 V.
      - Rows ``startup_trip_over_vbe`` and ``startup_trip_under_vref`` (bench
        core_loop, every corner) and ``tpin_channels``.
    * - 14

@@ -2907,7 +2907,7 @@ if hv_v > hv_vmax
   let hv_vmax = hv_v
   set hv_worst = "xdut.xmux.xn0 vgs"
 end
-let hv_v = vecmax(abs(v(xdut.vbe1) - v(tpin)))
+let hv_v = vecmax(abs(v(xdut.xmux.s0) - v(tpin)))
 if hv_v > hv_vmax
   let hv_vmax = hv_v
   set hv_worst = "xdut.xmux.xn0 vds"
@@ -2917,7 +2917,7 @@ if hv_v > hv_vmax
   let hv_vmax = hv_v
   set hv_worst = "xdut.xmux.xp0 vgs"
 end
-let hv_v = vecmax(abs(v(xdut.vbe1) - v(tpin)))
+let hv_v = vecmax(abs(v(xdut.xmux.s0) - v(tpin)))
 if hv_v > hv_vmax
   let hv_vmax = hv_v
   set hv_worst = "xdut.xmux.xp0 vds"
@@ -2927,7 +2927,7 @@ if hv_v > hv_vmax
   let hv_vmax = hv_v
   set hv_worst = "xdut.xmux.xn1 vgs"
 end
-let hv_v = vecmax(abs(v(xdut.vbe8) - v(tpin)))
+let hv_v = vecmax(abs(v(xdut.xmux.s1) - v(tpin)))
 if hv_v > hv_vmax
   let hv_vmax = hv_v
   set hv_worst = "xdut.xmux.xn1 vds"
@@ -2937,7 +2937,7 @@ if hv_v > hv_vmax
   let hv_vmax = hv_v
   set hv_worst = "xdut.xmux.xp1 vgs"
 end
-let hv_v = vecmax(abs(v(xdut.vbe8) - v(tpin)))
+let hv_v = vecmax(abs(v(xdut.xmux.s1) - v(tpin)))
 if hv_v > hv_vmax
   let hv_vmax = hv_v
   set hv_worst = "xdut.xmux.xp1 vds"
@@ -2947,7 +2947,7 @@ if hv_v > hv_vmax
   let hv_vmax = hv_v
   set hv_worst = "xdut.xmux.xn2 vgs"
 end
-let hv_v = vecmax(abs(v(xdut.vref) - v(tpin)))
+let hv_v = vecmax(abs(v(xdut.xmux.s2) - v(tpin)))
 if hv_v > hv_vmax
   let hv_vmax = hv_v
   set hv_worst = "xdut.xmux.xn2 vds"
@@ -2957,7 +2957,7 @@ if hv_v > hv_vmax
   let hv_vmax = hv_v
   set hv_worst = "xdut.xmux.xp2 vgs"
 end
-let hv_v = vecmax(abs(v(xdut.vref) - v(tpin)))
+let hv_v = vecmax(abs(v(xdut.xmux.s2) - v(tpin)))
 if hv_v > hv_vmax
   let hv_vmax = hv_v
   set hv_worst = "xdut.xmux.xp2 vds"

@@ -31,3 +31,7 @@ ren3 en3_drive en3 100
 vsupply_ref vdd_ref 0 {vdd}
 xref_core vdd_ref 0 vref_dc ref_vbe1 ref_vbe8 ref_pb ref_pc bgr_core
 xref_start vdd_ref 0 vref_dc ref_pb bgr_startup
+
+* Without a guess for the copy the operating point beside the powered-down device can
+* fail in every fallback (testmode bench at tt).
+.nodeset v(vref_dc)=1.045 v(ref_pb)={vdd - 0.97} v(ref_pc)={vdd - 1.24} v(ref_vbe1)=0.66 v(ref_vbe8)=0.62
