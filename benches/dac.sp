@@ -1,4 +1,4 @@
-* DAC transfer: 64 codes held 50 us each, VOUT read at the end of each code
+* DAC transfer: 64 codes held 40 us each, VOUT read at the end of each code
 .include top/segref.spice
 
 * SUPPLIES
@@ -6,16 +6,16 @@ vsupply vdd 0 {vdd}
 vlogic vddl 0 {vddl}
 
 * CODE COUNTER
-* Bit k toggles every 2^k codes, so the code counts up from 0 at 50 us a step, with
-* 1 ns edges and 100 Ohm of driver resistance. Each step is one LSB, and 50 us is
-* over three filter time constants at ss_cold, so every code lags by the same part
-* of an LSB and the endpoint fit takes it out.
-vcode0 code0_drive 0 pulse(0 {vddl} 50u 1n 1n 49.999u 100u)
-vcode1 code1_drive 0 pulse(0 {vddl} 100u 1n 1n 99.999u 200u)
-vcode2 code2_drive 0 pulse(0 {vddl} 200u 1n 1n 199.999u 400u)
-vcode3 code3_drive 0 pulse(0 {vddl} 400u 1n 1n 399.999u 800u)
-vcode4 code4_drive 0 pulse(0 {vddl} 800u 1n 1n 799.999u 1600u)
-vcode5 code5_drive 0 pulse(0 {vddl} 1600u 1n 1n 1599.999u 3200u)
+* Bit k toggles every 2^k codes, so the code counts up from 0 at 40 us a step, with
+* 1 ns edges and 100 Ohm of driver resistance. Each step is one LSB and 40 us is four
+* filter time constants at tt, so every code but 0 lags by the same 0.02 LSB, which
+* the endpoint fit takes out but for a bow of that size.
+vcode0 code0_drive 0 pulse(0 {vddl} 40u 1n 1n 39.999u 80u)
+vcode1 code1_drive 0 pulse(0 {vddl} 80u 1n 1n 79.999u 160u)
+vcode2 code2_drive 0 pulse(0 {vddl} 160u 1n 1n 159.999u 320u)
+vcode3 code3_drive 0 pulse(0 {vddl} 320u 1n 1n 319.999u 640u)
+vcode4 code4_drive 0 pulse(0 {vddl} 640u 1n 1n 639.999u 1280u)
+vcode5 code5_drive 0 pulse(0 {vddl} 1280u 1n 1n 1279.999u 2560u)
 rcode0 code0_drive code0 100
 rcode1 code1_drive code1 100
 rcode2 code2_drive code2 100
@@ -41,11 +41,11 @@ let vref_code = vector(64)
 
 * A largest step of 2 us stopped on "timestep too small" in the core at a code change.
 save vout xdut.vref
-tran 1u 3200u
+tran 1u 2560u
 linearize vout xdut.vref
 let index = 0
 while index < 64
-  let point = (index + 1) * 50 - 1
+  let point = (index + 1) * 40 - 1
   let const.vout_code[index] = vout[point]
   let const.vref_code[index] = v(xdut.vref)[point]
   let index = index + 1

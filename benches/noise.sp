@@ -3,9 +3,10 @@
 
 .control
 * OPERATING POINT
-* Newton first, then no gmin or source stepping. Where Newton fails (at ss, see the design
-* notes) a pseudo-transient runs 300 us, over ten filter time constants.
-optran 1 0 0 0.5u 300u 0
+* Pseudo-transient: the supplies switch on at t = 0 and the circuit runs 300 us, over
+* ten filter time constants. Newton from scratch does not converge here (see the design
+* notes).
+optran 0 0 0 0.5u 300u 0
 op
 * The state: V_REF near 1.05 V, VOUT at its code, B0 at the control rail.
 print v(xdut.vref) v(vout) v(xdut.b0) v(xdut.hold)

@@ -22,7 +22,7 @@ aout [code5_d code4_d code3_d code2_d code1_d code0_d en3_d en2_d en1_d en0_d]
 + en3_drive en2_drive en1_drive en0_drive] to_analog
 
 .control
-tran 0.5u 1260u
+tran 0.5u 1260u 0 1u
 
 * SETTLED NODES AT EN = 0
 meas tran vbe1_rest find v(xdut.vbe1) at=249u

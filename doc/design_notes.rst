@@ -83,7 +83,11 @@ iterations, so the point exists and Newton holds it.
 The noise and psrr benches take their operating point from a pseudo-transient
 (``optran 0 0 0 0.5u 300u 0``): the supplies switch on at t = 0 and the circuit runs
 300 us, over ten filter time constants, and the bench prints V_REF, VOUT, B0 and
-HOLD to show its state. At ss_cold it gives V_REF 1.0453003 V and VOUT 1.0368921 V,
+HOLD to show its state. With Newton tried first (``optran 1 0 0``) the
+pseudo-transient starts from Newton's last failed iterate and fails at tt. At ff_hot
+the pseudo-transient stalls for over 10 minutes, and a hand run with every fallback
+(``optran 1 1 1``) found the point by source stepping on its second attempt after
+345 s (42.2 uVrms of noise), so noise and PSRR at ff_hot stand unmet. At ss_cold it gives V_REF 1.0453003 V and VOUT 1.0368921 V,
 against 1.0453003 V and 1.0368921 V from Newton with the full nodeset. The tc and
 mismatch benches need only V_REF, so they simulate the core with its start-up, the
 reference buffer and the string, which load V_REF, PB and PC in DC, and Newton
@@ -106,10 +110,12 @@ DAC sweep
 
 The 64-code sweep first re-solved the operating point for each code. At 40 to 60 s
 a point that broke the 5 minute limit on one run. The dac bench is now a transient
-that starts at code 63 from the noise bench's pseudo-transient operating point and
-counts down at 50 us a step, reading VOUT at the end of each step. Every code below
-63 is entered by a one-LSB step and lags by the same fraction of an LSB, which the
-endpoint fit removes, up to exp(-50/16) = 0.04 LSB at ss_cold for code 63.
+that counts the code up from 0 at 40 us a step and reads VOUT at the end of each
+step. Every code but 0 lags by the same exp(-4) of an LSB at tt, which the endpoint
+fit takes out but for a bow of 0.02 LSB. A largest step of 2 us stopped on
+"timestep too small" in Q1 at a code change, so the bench steps at 1 us. Counting
+down from a pseudo-transient operating point at code 63 stopped the same way at
+ss_cold (850 us) and tt (550 us).
 
 Tester capacitor on a core node
 -------------------------------
