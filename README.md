@@ -35,7 +35,30 @@ signoff/segref.toml` (the bench and corner are named). Nothing is drawn or extra
 yet. The corners are tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, -40 C, worst-case
 passives) and ff_hot (ff, 3.6 V, 125 C, best-case passives).
 
-RESULTS_TABLE
+| Row | Limit | tt | ss_cold | ff_hot | Bench |
+|---|---|---|---|---|---|
+| Box-method TC of V_REF | at most 60 ppm/C | 9.1 | 16.6 | 16.8 | tc |
+| Sigma of V_REF, 30 samples | at most 8 mV (stretch 5) | 5.75 | | | mismatch |
+| Integrated output noise, 10 Hz to 100 kHz | at most 100 uVrms (stretch 60) | 33.2 | 27.5 | no operating point | noise |
+| PSRR at 1 kHz | at least 46 dB | 81.3 | 79.5 | no operating point | psrr |
+| DAC INL, endpoint fit | at most 0.5 LSB | 0.029 | stopped in the core | 0.003 | dac |
+| Start-up error at 300 us | at most 0.5 % | 0.113 | no operating point | stopped in the core | startup |
+| Supply current | at most 200 uA | 139.3 | | | idle |
+| Setpoint error | at most 0.5 LSB | 0.168 | no operating point | stopped in the core | setpoint |
+| Tester pin against its node | at most 1 mV | 0.055 | no operating point | 0.002 | testmode |
+| Tester pin against (64 + CODE)/128 of V_REF | at most 0.5 LSB | 0.171 | no operating point | 0.074 | testmode |
+| Largest hv gate-source or drain-source voltage, test mode | at most 3.3 V at ff_hot | 3.35 | no operating point | 3.35, missed | testmode |
+| refbuf phase margin | at least 45 deg | 75.8 | 76.6 | 71.7 | refbuf_loop |
+| outbuf phase margin, worst of 10 and 100 pF with and without the tester | at least 45 deg | 64.5 | 65.6 | 61.8 | outbuf_loop |
+| Core loop gain | at most 1 | 0.625 | 0.635 | 0.621 | core_loop |
+| Control rail at VDD = 3.0 V and 3.6 V | 2.7 to 3.3 V | 2.99, 3.06 | 2.99, 3.08 | 2.97, 3.03 | hvrail |
+
+Figures are from a CI run (`.ci/run` in a clean clone, 2026-12-25) of the circuits and benches committed here.
+A blank cell is a corner the row does not run at or a figure not kept here. "No
+operating point" and "stopped in the core" are ngspice failures at that corner, which
+`doc/design_notes.rst` describes: the whole circuit's operating point is not found
+beside a powered-down device or at ff_hot, and the transient stops on "timestep too
+small" in an npn13G2 of the core during the start-up kick or at a code change.
 
 Rows that are not met, and parts that are not built yet, are listed with their
 reasons in `signoff/pending`, which CI prints.
@@ -71,4 +94,9 @@ make test        # the tests: tcltest suite, generated netlists, then signoff ru
 ## Run time
 
 Each bench prints the elapsed time of its one-thread ngspice run (`wall_time_s`),
-which ngspice 45 reports in place of CPU time. RUN_TIME_TEXT
+which ngspice 45 reports in place of CPU time. In the CI run of this revision, with eight runs sharing eight
+cores, the longest whole-circuit runs were the dac bench (326 s at tt, 384 s at
+ff_hot) and the testmode bench (299 s at tt). Both are over the 5 minute budget of
+one run, which stands in `signoff/pending`. The whole `signoff run` took 970 s, with
+the two noise and PSRR runs at ff_hot ended by hand after 16 minutes, since they
+stall there.
