@@ -97,6 +97,6 @@ Each bench prints the elapsed time of its one-thread ngspice run (`wall_time_s`)
 which ngspice 45 reports in place of CPU time. In the CI run of this revision, with eight runs sharing eight
 cores, the longest whole-circuit runs were the dac bench (326 s at tt, 384 s at
 ff_hot) and the testmode bench (299 s at tt). Both are over the 5 minute budget of
-one run, which stands in `signoff/pending`. The whole `signoff run` took 970 s, with
-the two noise and PSRR runs at ff_hot ended by hand after 16 minutes, since they
-stall there.
+one run, which stands in `signoff/pending`. The noise and psrr runs at ff_hot stall in their
+pseudo-transient operating point, and the configuration stops them at 5 minutes.
+The whole `signoff run` took 970 s in that run, with those two ended by hand.
