@@ -4,7 +4,7 @@ vdd vdd 0 {vdd}
 
 * BIAS AND REFERENCE
 xcore vdd 0 vref vbe1 vbe8 pb pc bgr_core
-xstart vdd 0 vref pb bgr_startup
+xstart vdd 0 vref pb pc bgr_startup
 xfilter vref inp 0 noise_filter
 
 * BUFFER AND LOAD

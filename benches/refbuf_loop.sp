@@ -3,7 +3,7 @@ vdd vdd 0 {vdd}
 
 * BIAS AND REFERENCE
 xcore vdd 0 vref vbe1 vbe8 pb pc bgr_core
-xstart vdd 0 vref pb bgr_startup
+xstart vdd 0 vref pb pc bgr_startup
 
 * BUFFER AND LOAD
 * The loop is broken between out and inn by vloop. The tree's junction capacitance is lumped at the top tap.

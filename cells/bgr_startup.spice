@@ -1,4 +1,4 @@
-.subckt bgr_startup VDD VSS VREF PB
+.subckt bgr_startup VDD VSS VREF PB PC
 
 * SENSE
 * The pull-up stack is gated by VREF, so no gate sees the full supply once the core runs.
@@ -10,4 +10,9 @@ xms KX VREF VSS VSS sg13_hv_nmos w=2u l=4u              ; trip about 0.15 V over
 
 * KICK
 xmk PB KX VSS VSS sg13_hv_nmos w=4u l=1u                ; full-swing gate, so L above 0.6 um
+
+* The cascode bias conducts only from about 1.2 V (ff_hot) to 1.8 V (ss_cold). Pulling PC
+* too lets the kicked mirror carry current through its cascodes from a lower supply, so
+* no npn waits at zero current while the supply rises.
+xmkc PC KX VSS VSS sg13_hv_nmos w=1u l=4u               ; weak, long: the PC diode is 10 um long
 .ends bgr_startup

@@ -98,12 +98,16 @@ Start-up stall in the npn13G2
 
 At ss_cold the kick pulls PB to 0 V from about VDD = 0.9 V, but no current flows
 until the cascode bias branch (a pnp V_EB and an NMOS V_GS) conducts at about
-1.8 V, 30 us later. Q1 sits at zero current and -40 C all that time, and whole-circuit
-transients stop there on "timestep too small" whenever the largest step is 1 us or
-more, and at 0.5 us in some decks. The dac bench at ss_cold also stopped in Q1 at a
-code change 850 us into its sweep. The core and start-up alone pass the same ramp at
-a 2 us step. This is listed as unmet at ss_cold. A kick that also pulls PC, so the
-cascodes conduct as soon as the supply allows, is the next design step.
+1.8 V, 30 us later. Q1 sits at zero current and -40 C all that time, and the core
+then snaps on within a microsecond. Whole-circuit transients stopped there on
+"timestep too small" whenever the largest step was 1 us or more, and at 0.5 us in
+some decks. At ff_hot the same stop came at 34 us in Q8, as the bias branch began to
+conduct at 1.2 V. The start-up now pulls PC as well as PB (xmkc), so the kicked
+mirror carries current through its cascodes from a lower supply. With it the startup
+and setpoint benches pass at ff_hot (0.059 % and 0.074 LSB) and tt is unchanged. At
+ss_cold the operating point beside the powered-down device still fails, and a run
+with ``uic`` from an all-zero state still stops at 49 us in Q1, so the transient rows
+at ss_cold stay unmet.
 
 DAC sweep
 ---------

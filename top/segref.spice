@@ -2,7 +2,7 @@
 
 * REFERENCE
 xcore VDD VSS VREF VBE1 VBE8 PB PC bgr_core
-xstart VDD VSS VREF PB bgr_startup
+xstart VDD VSS VREF PB PC bgr_startup
 
 * SETPOINT CHAIN
 * Both unit-gain loops close here, so a loop bench can open them.

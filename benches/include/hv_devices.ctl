@@ -202,6 +202,16 @@ if hv_v > hv_vmax
   let hv_vmax = hv_v
   set hv_worst = "xdut.xstart.xmk vds"
 end
+let hv_v = vecmax(abs(v(xdut.xstart.kx) - 0))
+if hv_v > hv_vmax
+  let hv_vmax = hv_v
+  set hv_worst = "xdut.xstart.xmkc vgs"
+end
+let hv_v = vecmax(abs(v(xdut.pc) - 0))
+if hv_v > hv_vmax
+  let hv_vmax = hv_v
+  set hv_worst = "xdut.xstart.xmkc vds"
+end
 let hv_v = vecmax(abs(v(xdut.pb) - v(vdd)))
 if hv_v > hv_vmax
   let hv_vmax = hv_v

@@ -30,7 +30,7 @@ ren3 en3_drive en3 100
 * V_REF of this corner; each run holds the device's settled V_REF against it.
 vsupply_ref vdd_ref 0 {vdd}
 xref_core vdd_ref 0 vref_dc ref_vbe1 ref_vbe8 ref_pb ref_pc bgr_core
-xref_start vdd_ref 0 vref_dc ref_pb bgr_startup
+xref_start vdd_ref 0 vref_dc ref_pb ref_pc bgr_startup
 
 * Without a guess for the copy the operating point beside the powered-down device can
 * fail in every fallback (testmode bench at tt).
