@@ -114,12 +114,14 @@ DAC sweep
 
 The 64-code sweep first re-solved the operating point for each code. At 40 to 60 s
 a point that broke the 5 minute limit on one run. The dac bench is now a transient
-that counts the code up from 0 at 40 us a step and reads VOUT at the end of each
-step. Every code but 0 lags by the same exp(-4) of an LSB at tt, which the endpoint
-fit takes out but for a bow of 0.02 LSB. A largest step of 2 us stopped on
-"timestep too small" in Q1 at a code change, so the bench steps at 1 us. Counting
-down from a pseudo-transient operating point at code 63 stopped the same way at
-ss_cold (850 us) and tt (550 us).
+that counts the code up from 0 at 30 us a step and reads VOUT at the end of each
+step. Every code but 0 lags by about the same part of an LSB, which the endpoint fit
+takes out but for a bow: the tt figure is 0.029 LSB at 40 us a step and 0.075 LSB at
+30 us, so the bench reads INL high by up to 0.05 LSB. The 30 us step keeps the run
+near 4 minutes under CI load. A largest step of 2 us stopped on "timestep too small"
+in Q1 at a code change, so the bench steps at 1 us. Counting down from a
+pseudo-transient operating point at code 63 stopped the same way at ss_cold (850 us)
+and tt (550 us).
 
 Tester capacitor on a core node
 -------------------------------

@@ -39,26 +39,28 @@ passives) and ff_hot (ff, 3.6 V, 125 C, best-case passives).
 |---|---|---|---|---|---|
 | Box-method TC of V_REF | at most 60 ppm/C | 9.1 | 16.6 | 16.8 | tc |
 | Sigma of V_REF, 30 samples | at most 8 mV (stretch 5) | 5.75 | | | mismatch |
-| Integrated output noise, 10 Hz to 100 kHz | at most 100 uVrms (stretch 60) | 33.2 | 27.5 | no operating point | noise |
+| Integrated output noise, 10 Hz to 100 kHz | at most 100 uVrms (stretch 60) | 33.2 | 27.4 | no operating point | noise |
 | PSRR at 1 kHz | at least 46 dB | 81.3 | 79.5 | no operating point | psrr |
-| DAC INL, endpoint fit | at most 0.5 LSB | 0.029 | stopped in the core | 0.003 | dac |
-| Start-up error at 300 us | at most 0.5 % | 0.113 | no operating point | stopped in the core | startup |
+| DAC INL, endpoint fit | at most 0.5 LSB | 0.029 | no operating point | 0.003 | dac |
+| Start-up error at 300 us | at most 0.5 % | 0.113 | no operating point | 0.059 | startup |
 | Supply current | at most 200 uA | 139.3 | | | idle |
-| Setpoint error | at most 0.5 LSB | 0.168 | no operating point | stopped in the core | setpoint |
+| Setpoint error | at most 0.5 LSB | 0.168 | no operating point | 0.074 | setpoint |
 | Tester pin against its node | at most 1 mV | 0.055 | no operating point | 0.002 | testmode |
 | Tester pin against (64 + CODE)/128 of V_REF | at most 0.5 LSB | 0.171 | no operating point | 0.074 | testmode |
+| Settled V_REF against the reference copy, startup bench | at most 0.5 % | 0.007 | no operating point | 0.001 | startup |
+| Largest hv gate-source or drain-source voltage, start-up | at most 3.3 V at ff_hot | 3.22 | no operating point | 3.18 | startup |
 | Largest hv gate-source or drain-source voltage, test mode | at most 3.3 V at ff_hot | 3.35 | no operating point | 3.35, missed | testmode |
 | refbuf phase margin | at least 45 deg | 75.8 | 76.6 | 71.7 | refbuf_loop |
 | outbuf phase margin, worst of 10 and 100 pF with and without the tester | at least 45 deg | 64.5 | 65.6 | 61.8 | outbuf_loop |
 | Core loop gain | at most 1 | 0.625 | 0.635 | 0.621 | core_loop |
 | Control rail at VDD = 3.0 V and 3.6 V | 2.7 to 3.3 V | 2.99, 3.06 | 2.99, 3.08 | 2.97, 3.03 | hvrail |
 
-Figures are from a CI run (`.ci/run` in a clean clone, 2026-12-25) of the circuits and benches committed here.
-A blank cell is a corner the row does not run at or a figure not kept here. "No
-operating point" and "stopped in the core" are ngspice failures at that corner, which
-`doc/design_notes.rst` describes: the whole circuit's operating point is not found
-beside a powered-down device or at ff_hot, and the transient stops on "timestep too
-small" in an npn13G2 of the core during the start-up kick or at a code change.
+Figures are from a CI run (`.ci/run` in a clean clone, 2026-12-25) of the circuits and
+benches committed here. A blank cell is a corner the row does not run at. "No
+operating point" means ngspice found none at that corner, as `doc/design_notes.rst`
+describes: at ss_cold the whole circuit's operating point fails in every fallback,
+beside a powered-down device in the transient benches, and at ff_hot the
+pseudo-transient point of the noise and psrr benches stalls.
 
 Rows that are not met, and parts that are not built yet, are listed with their
 reasons in `signoff/pending`, which CI prints.
