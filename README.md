@@ -16,7 +16,7 @@ stepped by a small SystemVerilog sequencer on the tester clock.
  bgr_core ----------------> refbuf (x1) ------------> rstring (128 x rppd)
    |  VREF ---------------> INP                          | 64 taps
    |  VBE1, VBE8                                         v
- bgr_startup (kick PB, sense VREF)                    tgtree (6 levels) <-- B/BB[5:0]
+ bgr_startup (kick PB, PC; sense VREF)                tgtree (6 levels) <-- B/BB[5:0]
                                                          | VSEL
  hvrail (control rail, about 3.05 V)                     v
                                                     noise_filter (rhigh, cmim)
@@ -41,7 +41,7 @@ passives) and ff_hot (ff, 3.6 V, 125 C, best-case passives).
 | Sigma of V_REF, 30 samples | at most 8 mV (stretch 5) | 5.75 | | | mismatch |
 | Integrated output noise, 10 Hz to 100 kHz | at most 100 uVrms (stretch 60) | 33.2 | 27.4 | no operating point | noise |
 | PSRR at 1 kHz | at least 46 dB | 81.3 | 79.5 | no operating point | psrr |
-| DAC INL, endpoint fit | at most 0.5 LSB | 0.029 | no operating point | 0.003 | dac |
+| DAC INL, endpoint fit | at most 0.5 LSB | 0.075 | no operating point | 0.010 | dac |
 | Start-up error at 300 us | at most 0.5 % | 0.113 | no operating point | 0.059 | startup |
 | Supply current | at most 200 uA | 139.3 | | | idle |
 | Setpoint error | at most 0.5 LSB | 0.168 | no operating point | 0.074 | setpoint |
@@ -87,7 +87,7 @@ make test        # the tests: tcltest suite, generated netlists, then signoff ru
 | `cells/` | one hand-written SPICE subcircuit a leaf block (rstring and tgtree, and the unit rows of bgr_core, are typed out by `gen/netlists.tcl`) |
 | `top/segref.spice` | the top level, with estimated wire loads |
 | `rtl/segref_ctrl.sv` | the test sequencer |
-| `benches/` | plain ngspice decks, one a bench |
+| `benches/` | plain ngspice decks, one a bench (the device-voltage commands in `benches/include/hv_devices.ctl` are typed out by `gen/hv_devices.tcl`) |
 | `scripts/` | measurement code (box-method TC, endpoint-fit INL, run time) |
 | `tests/` | tcltest suite of the measurement code, with its cases |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
@@ -96,9 +96,10 @@ make test        # the tests: tcltest suite, generated netlists, then signoff ru
 ## Run time
 
 Each bench prints the elapsed time of its one-thread ngspice run (`wall_time_s`),
-which ngspice 45 reports in place of CPU time. In the CI run of this revision, with eight runs sharing eight
-cores, the longest whole-circuit runs were the dac bench (326 s at tt, 384 s at
-ff_hot) and the testmode bench (299 s at tt). Both are over the 5 minute budget of
-one run, which stands in `signoff/pending`. The noise and psrr runs at ff_hot stall in their
-pseudo-transient operating point, and the configuration stops them at 5 minutes.
-The whole `signoff run` took 970 s in that run, with those two ended by hand.
+which ngspice 45 reports in place of CPU time. In the CI run that made the figures
+above, with eight runs sharing eight cores, the longest whole-circuit runs were the
+dac bench (388 s at tt and at ff_hot) and the testmode bench (299 s at tt). Alone on
+a core with one other run, the dac bench takes 212 s at tt. The dac runs are over
+the 5 minute budget under CI load, which stands in `signoff/pending`. The noise and
+psrr runs at ff_hot stall in their pseudo-transient operating point, and the
+configuration stops them at 5 minutes. The whole `signoff run` took 563 s.
