@@ -64,9 +64,11 @@ from an initial condition near its correct state, passed the startup bench at
 ss_cold but stopped on "timestep too small" at 5 ns at tt in the testmode bench,
 where the XSPICE devices cut trtol to 1. The same with the copy on a 1 us supply
 ramp of its own stopped at 32 us (ss_cold) and 49 us (tt) in an npn13G2 of the
-device's core during its start-up kick. Nodesets on the copy's nodes did not help
-the operating point either. The benches keep the operating point, which converges
-at tt and ff_hot, and the transient rows at ss_cold stand in the pending list.
+device's core during its start-up kick. The benches keep the operating point, which
+converges at tt and ff_hot. After the series resistors went into the test mux, the
+testmode bench lost it at tt as well; a nodeset on the copy's V_REF, PB, PC and V_BE
+nodes brought it back, but does not help at ss_cold. The transient rows at ss_cold
+stand in the pending list.
 
 Operating point at ss
 ---------------------
