@@ -128,13 +128,15 @@ and tt (550 us).
 Tester capacitor on a core node
 -------------------------------
 
-In the first testmode runs the discharged 100 pF pulled VBE1 from 0.74 V to 0.06 V
-through the mux, and the drain of the NMOS pair device over Q1 spiked to 4.2 V at
-ss_cold for about 10 ns (the 3.8 V of the first device-voltage figure). The core then
+In testmode runs at ss_cold (started with ``uic``, a way of running the transient
+benches that was later dropped) the discharged 100 pF pulled VBE1 from 0.74 V to
+0.06 V through the mux, and the drain of the NMOS pair device over Q1 spiked to 4.2 V
+for about 10 ns (the 3.8 V of the first device-voltage figure). The core then
 restarted through its kick, and the bench needed 685 s. Each core channel of the mux
 now has 75 kOhm of rhigh in series, so the capacitor draws at most 10 uA and the
-core keeps running. At ss_cold the bench now takes 305 s, and the pin reads within
-0.23 mV of its node.
+core keeps running. The same uic run then took 305 s, and the pin read within
+0.23 mV of its node. In CI the testmode bench at ss_cold has no operating point (see
+above); at tt the pin reads within 0.055 mV of its node.
 
 vddl_detect shoot-through
 -------------------------

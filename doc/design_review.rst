@@ -78,7 +78,8 @@ or its included limits, and run in CI through ``signoff run``.
        NMOS with a full-swing gate use L of 0.6 um or more.
      - Rows ``device_voltage_startup`` and ``device_voltage_testmode`` (ff_hot),
        the largest gate-source or drain-source voltage of any hv device in the
-       transient.
+       transient. The test-mode row is missed (3.35 V at ff_hot in CI, as the rail
+       rises after level-shifter edges) and stands in ``signoff/pending``.
    * - 9
      - At VDD = 3.6 V, VDDL = 1.08 V and -40 C the cross-coupled PMOS is up to 1.65
        times stronger than at ss_cold, and a latch sized at ss_cold stays stuck.
