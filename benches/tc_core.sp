@@ -1,0 +1,25 @@
+* Box-method TC of V_REF, drawn core with its start-up
+vsupply vdd 0 {vdd}
+
+* The start-up is not drawn, and its netlist is included here as part of the fixture.
+* The row then judges the extracted core alone. Once V_REF is up the kick is off and
+* draws only leakage.
+.include cells/bgr_startup.spice
+
+* CORE
+xcore vdd 0 vref vbe1 vbe8 pb pc bgr_core
+xstart vdd 0 vref pb pc bgr_startup
+
+.control
+save vref vbe1 vbe8
+dc temp -40 125 5
+meas dc vref_v find v(vref) at=27
+let ptat = (vbe1 - vbe8) * 1000
+meas dc ptat_mv find ptat at=27
+print vref_v ptat_mv
+set wr_singlescale
+set wr_vecnames
+wrdata tc.dat vref
+rusage all
+.endc
+.end
