@@ -30,3 +30,5 @@ xdut vdd vddl 0 code0 code1 code2 code3 code4 code5 en0 en1 en2 en3 vout tpin se
 cload vout 0 100p
 rtester tpin tester 1k
 ctester tester 0 100p
+
+.include benches/include/reference_copy.inc
