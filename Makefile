@@ -1,8 +1,11 @@
 # Segref build, checks and sign-off
 SIGNOFF_CONFIG := signoff/segref.toml
+CORE_CONFIG := signoff/segref_core.toml
+PDK_ROOT ?= /opt/pdk
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 GENERATED := cells/rstring.spice cells/tgtree.spice cells/bgr_core.spice benches/include/hv_devices.ctl
 
-.PHONY: all setpoint test unit generated check-generated signoff clean
+.PHONY: all setpoint test unit generated check-generated signoff layout layout-png clean
 
 all: build/segref_ctrl.vvp
 
@@ -21,8 +24,20 @@ test: unit check-generated signoff
 unit:
 	tclsh tests/all.tcl
 
-signoff: all
+signoff: all layout
 	signoff run $(SIGNOFF_CONFIG)
+	signoff run $(CORE_CONFIG)
+
+# LAYOUT
+# Magic draws the core; a KLayout step then adds the EXTBlock layer that Magic does not
+# write for rppd.
+layout:
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/bgr_core.tcl < /dev/null > build/layout/magic.log
+	klayout -b -r layout/extblock.py -rd input=build/layout/bgr_core_magic.gds -rd output=build/layout/bgr_core.gds
+
+layout-png: layout
+	klayout -zz -r layout/png.py -rd input=build/layout/bgr_core.gds -rd layers=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp -rd output=layout/bgr_core.png -rd width=660 -rd height=1000
 
 # GENERATED NETLISTS
 generated:

@@ -14,6 +14,20 @@ xstart_open vdd 0 vref_open pb_open pc_open bgr_startup
 vforce_pb pb_open 0 2.4
 vforce_ref vref_open 0 1.0
 
+* R1 AT THE CORNER
+* Branch currents are taken from the voltage across R1 and R2, since the devices of an
+* extracted core are renumbered. A lone copy of R1, eight units of the core's rppd, gives
+* the corner's value, and R2 is 55 of the same units.
+ir1 0 r1_top 10u
+xr1_copy0 r1_top r1_c1 0 rppd w=2u l=3.3u
+xr1_copy1 r1_c1 r1_c2 0 rppd w=2u l=3.3u
+xr1_copy2 r1_c2 r1_c3 0 rppd w=2u l=3.3u
+xr1_copy3 r1_c3 r1_c4 0 rppd w=2u l=3.3u
+xr1_copy4 r1_c4 r1_c5 0 rppd w=2u l=3.3u
+xr1_copy5 r1_c5 r1_c6 0 rppd w=2u l=3.3u
+xr1_copy6 r1_c6 r1_c7 0 rppd w=2u l=3.3u
+xr1_copy7 r1_c7 0 0 rppd w=2u l=3.3u
+
 * TRIP POINT
 * A lone start-up cell with its sense input swept; its kick drains sit at the PB and PC levels.
 xstart_trip vdd 0 sense pb_trip pc_trip bgr_startup
@@ -22,15 +36,16 @@ vpb_trip pb_trip 0 2.4
 vpc_trip pc_trip 0 2.1
 
 .control
+set num_threads=1
 op
 let pb_dc = v(pb)
 let pc_dc = v(pc)
 let vref_dc = v(vref)
 let vbe_max = max(v(vbe1), v(xcore.qo))
-let i_branch_a_ua = @n.xcore.xmna.nsg13_hv_nmos[ids] * 1e6
-let i_branch_b_ua = @n.xcore.xmnb.nsg13_hv_nmos[ids] * 1e6
-let i_out_ua = @n.xcore.xmpo.nsg13_hv_pmos[ids] * 1e6
-print vref_dc pb_dc vbe_max i_branch_a_ua i_branch_b_ua i_out_ua
+let r1_ohm = v(r1_top) / 10u
+let i_branch_b_ua = (v(xcore.nr) - v(vbe8)) / r1_ohm * 1e6
+let i_out_ua = (v(vref) - v(xcore.qo)) / (r1_ohm * 55 / 8) * 1e6
+print vref_dc pb_dc vbe_max i_branch_b_ua i_out_ua
 
 * LOOP GAIN
 alter vforce_pb dc = op1.pb_dc

@@ -2,17 +2,17 @@ segref_ctrl co-simulation through d_cosim
 
 * TESTER INPUTS
 vtck tck 0 pulse(0 {vddl} 50u 1n 1n 50u 100u)
-vrst rst_n 0 pwl(0 0 20u 0 20.001u {vddl} 1880u {vddl} 1880.001u 0 1920u 0 1920.001u {vddl})
-vtest test 0 pwl(0 0 120u 0 120.001u {vddl} 2180u {vddl} 2180.001u 0 2220u 0 2220.001u {vddl}
-+ 2680u {vddl} 2680.001u 0 2920u 0 2920.001u {vddl})
+vrst rst_n 0 pwl(0 0 20u 0 20.001u {vddl} 2180u {vddl} 2180.001u 0 2220u 0 2220.001u {vddl})
+vtest test 0 pwl(0 0 120u 0 120.001u {vddl} 2480u {vddl} 2480.001u 0 2520u 0 2520.001u {vddl}
++ 3080u {vddl} 3080.001u 0 3320u 0 3320.001u {vddl})
 
-* code_in is 37 (100101), then 26 (011010) from 2700 us
-vcode5 code_in5 0 pwl(0 {vddl} 2700u {vddl} 2700.001u 0)
-vcode4 code_in4 0 pwl(0 0 2700u 0 2700.001u {vddl})
-vcode3 code_in3 0 pwl(0 0 2700u 0 2700.001u {vddl})
-vcode2 code_in2 0 pwl(0 {vddl} 2700u {vddl} 2700.001u 0)
-vcode1 code_in1 0 pwl(0 0 2700u 0 2700.001u {vddl})
-vcode0 code_in0 0 pwl(0 {vddl} 2700u {vddl} 2700.001u 0)
+* code_in is 37 (100101), then 26 (011010) from 3200 us
+vcode5 code_in5 0 pwl(0 {vddl} 3200u {vddl} 3200.001u 0)
+vcode4 code_in4 0 pwl(0 0 3200u 0 3200.001u {vddl})
+vcode3 code_in3 0 pwl(0 0 3200u 0 3200.001u {vddl})
+vcode2 code_in2 0 pwl(0 {vddl} 3200u {vddl} 3200.001u 0)
+vcode1 code_in1 0 pwl(0 0 3200u 0 3200.001u {vddl})
+vcode0 code_in0 0 pwl(0 {vddl} 3200u {vddl} 3200.001u 0)
 
 * BRIDGES
 .model to_logic adc_bridge in_low={0.4*vddl} in_high={0.6*vddl}
@@ -46,7 +46,7 @@ ren0 en0_o en0 100
 .control
 set num_threads=1
 save code5 code4 code3 code2 code1 code0 en3 en2 en1 en0
-tran 1u 3100u
+tran 1u 3600u
 
 * CHANNEL OVERLAP
 * The most EN lines above threshold at any time point, 1 with break-before-make.
@@ -60,16 +60,21 @@ linearize code5 code4 code3 code2 code1 code0 en3 en2 en1 en0
 
 * SAMPLES
 * Samples sit 25 us after a tck edge, or inside a reset or test-low window.
-* code_in reads back on CODE while test is low (37, then 26 from 2700 us).
-compose sample_time values 30u 75u 175u 275u 375u 475u 575u 675u 775u 875u 975u 1075u
-+ 1175u 1275u 1375u 1475u 1575u 1675u 1775u 1875u 1900u 1975u 2075u 2175u 2200u
-+ 2275u 2375u 2475u 2575u 2675u 2775u 2875u 2975u 3075u
-compose expected_en values 0 0 1 0 2 0 4 0 8 8 8 8
-+ 0 1 0 2 0 4 0 8 0 1 0 2 0
-+ 1 0 2 0 4 0 0 1 0
-compose expected_code values 37 37 63 63 63 63 63 0 0 21 42 63
-+ 63 63 63 63 63 63 0 0 63 63 63 63 37
-+ 63 63 63 63 63 26 26 63 63
+* Reset comes during the VBE8 step, the first test drop during the VREF step
+* and the second, which spans two tck edges, during a VOUT step. code_in reads
+* back on CODE while test is low (37, then 26 from 3200 us).
+compose sample_time values 30u 75u 130u 175u 275u 375u 475u 575u 675u 775u 875u 975u
++ 1075u 1175u 1275u 1375u 1475u 1575u 1675u 1775u 1875u 1975u 2075u 2175u
++ 2200u 2275u 2375u 2475u 2500u 2535u 2575u 2675u 2775u 2875u 2975u 3075u
++ 3100u 3175u 3275u 3335u 3375u 3475u 3575u
+compose expected_en values 0 0 0 8 0 4 0 8 8 8 0 2
++ 0 1 0 8 0 4 0 8 8 8 0 2
++ 0 8 0 4 0 0 8 0 4 0 8 8
++ 0 0 0 0 8 0 4
+compose expected_code values 37 37 63 63 63 63 42 42 21 0 0 0
++ 0 0 63 63 63 63 42 42 21 0 0 0
++ 63 63 63 63 37 63 63 63 63 42 42 21
++ 37 37 26 63 63 63 63
 
 let bits = vector(10)
 let errors = 0

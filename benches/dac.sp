@@ -1,21 +1,21 @@
-* DAC transfer: 64 codes held 30 us each, VOUT read at the end of each code
+* DAC transfer: 64-code DC sweep, VOUT against (64 + code)/128 of V_REF
 .include top/segref.spice
 
 * SUPPLIES
 vsupply vdd 0 {vdd}
 vlogic vddl 0 {vddl}
 
-* CODE COUNTER
-* Bit k toggles every 2^k codes, so the code counts up from 0 at 30 us a step, with
-* 1 ns edges and 100 Ohm of driver resistance. Each step is one LSB and 30 us is three
-* filter time constants at tt, so every code but 0 lags by about the same 0.07 LSB, which
-* the endpoint fit takes out but for a bow of that size.
-vcode0 code0_drive 0 pulse(0 {vddl} 30u 1n 1n 29.999u 60u)
-vcode1 code1_drive 0 pulse(0 {vddl} 60u 1n 1n 59.999u 120u)
-vcode2 code2_drive 0 pulse(0 {vddl} 120u 1n 1n 119.999u 240u)
-vcode3 code3_drive 0 pulse(0 {vddl} 240u 1n 1n 239.999u 480u)
-vcode4 code4_drive 0 pulse(0 {vddl} 480u 1n 1n 479.999u 960u)
-vcode5 code5_drive 0 pulse(0 {vddl} 960u 1n 1n 959.999u 1920u)
+* CODE WORD
+* vword holds the code plus a quarter, and each driver puts out its own bit of it at the
+* logic level, through 100 Ohm. A dc sweep of vword then steps the code from 0 to 63,
+* each point starting from the one before.
+vword word 0 0.25
+bcode0 code0_drive 0 v = {vddl} * (floor(v(word) / 1) - 2 * floor(v(word) / 2))
+bcode1 code1_drive 0 v = {vddl} * (floor(v(word) / 2) - 2 * floor(v(word) / 4))
+bcode2 code2_drive 0 v = {vddl} * (floor(v(word) / 4) - 2 * floor(v(word) / 8))
+bcode3 code3_drive 0 v = {vddl} * (floor(v(word) / 8) - 2 * floor(v(word) / 16))
+bcode4 code4_drive 0 v = {vddl} * (floor(v(word) / 16) - 2 * floor(v(word) / 32))
+bcode5 code5_drive 0 v = {vddl} * (floor(v(word) / 32) - 2 * floor(v(word) / 64))
 rcode0 code0_drive code0 100
 rcode1 code1_drive code1 100
 rcode2 code2_drive code2 100
@@ -33,28 +33,31 @@ cload vout 0 100p
 rtester tpin tester 1k
 ctester tester 0 100p
 
+.include benches/include/reference_copy.inc
+
 .control
-* Vectors made before the first analysis live in the const plot.
-let code = vector(64)
-let vout_code = vector(64)
-let vref_code = vector(64)
+set num_threads=1
 
-* A largest step of 2 us stopped on "timestep too small" in the core at a code change.
-save vout xdut.vref
-tran 1u 1920u
-linearize vout xdut.vref
-let index = 0
-while index < 64
-  let point = (index + 1) * 30 - 1
-  let const.vout_code[index] = vout[point]
-  let const.vref_code[index] = v(xdut.vref)[point]
-  let index = index + 1
-end
+* SWEEP
+* The first point is taken as the chip powers up, by a pseudo-transient with a 100 us
+* supply ramp (see the noise bench).
+optran 0 0 0 0.5u 300u 100u
+save vout xdut.vref xdut.vrail vref_dc
+dc vword 0.25 63.25 1
 
-setplot const
+* STATE
+let lsb = v(xdut.vref) / 128
+let code = floor(v(word))
+let ideal = (64 + code) * lsb
+let dc_error_lsb = vecmax(abs(v(vout) - ideal) / lsb)
+let vref_state_pct = vecmax(abs(v(xdut.vref) - v(vref_dc)) / v(vref_dc)) * 100
+let rail_v = v(xdut.vrail)[63]
+let points = length(code)
+print points rail_v dc_error_lsb vref_state_pct
+
+* TRANSFER FILE
+let vref = v(xdut.vref)
 setscale code
-let vout = vout_code
-let vref = vref_code
 set wr_singlescale
 set wr_vecnames
 wrdata dac.dat vout vref

@@ -1,15 +1,23 @@
 * Integrated output noise, 10 Hz to 100 kHz, code 63
 .include benches/include/static.inc
+.csparam code_word = {code}
 
 .control
+set num_threads=1
+
 * OPERATING POINT
-* Pseudo-transient: the supplies switch on at t = 0 and the circuit runs 300 us, over
-* ten filter time constants. Newton from scratch does not converge here (see the design
-* notes).
-optran 0 0 0 0.5u 300u 0
+* Newton from a cold start has no reliable path into this circuit, so the point is taken
+* the way the chip powers up: a pseudo-transient with a 100 us supply ramp, run to 300 us.
+* The noise analysis repeats it.
+optran 0 0 0 0.5u 300u 100u
 op
-* The state: V_REF near 1.05 V, VOUT at its code, B0 at the control rail.
-print v(xdut.vref) v(vout) v(xdut.b0) v(xdut.hold)
+let vref_state_pct = abs(v(xdut.vref) - v(vref_dc)) / v(vref_dc) * 100
+let vout_state_lsb = abs(v(vout) - v(xdut.vref) * (64 + code_word) / 128) / (v(xdut.vref) / 128)
+let rail_v = v(xdut.vrail)
+let vref_v = v(xdut.vref)
+print vref_v rail_v vref_state_pct vout_state_lsb
+
+* NOISE
 noise v(vout) vsupply dec 20 10 100k
 let vn_uvrms = noise2.onoise_total * 1e6
 print vn_uvrms

@@ -15,8 +15,19 @@ cload out 0 {cload}
 rtester out pin {1k + (1 - tester)*1e12}
 ctester pin 0 100p
 
+.include benches/include/reference_copy.inc
+
 .control
-* DC figures are read from the devices after the sweep, which saves a second operating point.
+set num_threads=1
+
+* STATE
+* The buffer output sits at its input, and V_REF at the copy's.
+op
+let vref_state_pct = abs(v(vref) - v(vref_dc)) / v(vref_dc) * 100
+let follow_mv = 1000 * abs(v(out) - v(inp))
+print vref_state_pct follow_mv
+
+* LOOP
 ac dec 20 0.1 1g
 let tail_ua = 1e6*@n.xdut.xmtail.nsg13_hv_pmos[ids]
 let offset_uv = 1e6*(@n.xdut.xmpp.nsg13_hv_pmos[vgs] - @n.xdut.xmpn.nsg13_hv_pmos[vgs])

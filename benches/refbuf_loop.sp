@@ -17,8 +17,19 @@ ctree out 0 300f
 * Starting near V_REF keeps the operating point out of a slow gmin-stepping search at ff_hot (six minutes without it).
 .nodeset v(out)=1.2 v(inn)=1.2
 
+.include benches/include/reference_copy.inc
+
 .control
-* DC figures are read from the devices after the sweep, which saves a second operating point.
+set num_threads=1
+
+* STATE
+* The buffer output sits at its input, and V_REF at the copy's.
+op
+let vref_state_pct = abs(v(vref) - v(vref_dc)) / v(vref_dc) * 100
+let follow_mv = 1000 * abs(v(out) - v(vref))
+print vref_state_pct follow_mv
+
+* LOOP
 ac dec 20 0.1 1g
 let tail_ua = 1e6*@n.xdut.xmtail.nsg13_hv_pmos[ids]
 let offset_uv = 1e6*(@n.xdut.xmpp.nsg13_hv_pmos[vgs] - @n.xdut.xmpn.nsg13_hv_pmos[vgs])

@@ -15,6 +15,13 @@ ven2 en2_drive 0 0
 ven3 en3_drive 0 0
 
 .control
+set num_threads=1
+
+* T = 0 POINT
+* The powered-down device beside the running copy defeats Newton, whose failed iterate
+* then spoils the fallbacks. Newton is skipped, and the copy is found by gmin stepping or
+* else by a pseudo-transient with a 100 us supply ramp.
+optran 0 1 0 0.5u 300u 100u
 save vout xdut.vref vref_dc
 tran 0.5u 1100u
 

@@ -11,18 +11,33 @@ xhn holdb HOLD VSS VSS sg13_hv_nmos w=0.5u l=0.6u        ; full-swing gate
 * LATCH
 * Node x is low when IN is high. HOLD cuts both input legs and pulls y low, so the
 * latch cannot fight an input that is still high while VDDL is going away.
-xn1 x IN s1 VSS sg13_hv_nmos w=4u l=0.45u                ; beats xp1 3.6 to 1 at 1.08 V, 3.3 V rail, ss, -40 C
-xn1e s1 holdb VSS VSS sg13_hv_nmos w=4u l=0.6u           ; wide, full gate drive, costs little of the input leg
-xn2 y inb s2 VSS sg13_hv_nmos w=4u l=0.45u               ; matches xn1
-xn2e s2 holdb VSS VSS sg13_hv_nmos w=4u l=0.6u           ; matches xn1e
-xhold y HOLD VSS VSS sg13_hv_nmos w=1u l=0.6u            ; overpowers xp2 with the full rail on its gate
-xp1 x y VDD VDD sg13_hv_pmos w=0.5u l=2u                 ; weak, long, so the input leg wins at -40 C
-xp2 y x VDD VDD sg13_hv_pmos w=0.5u l=2u                 ; matches xp1
+* Each pull-up is two 10 um PMOS in series, 1.0 to 1.6 uA with the full rail on the
+* gate, so an input leg wins from a VDDL of about 0.7 V. vddl_detect copies this leg
+* and this pull-up, so HOLD is released only where every leg wins by two to one.
+xn1 x IN s1 VSS sg13_hv_nmos w=4u l=0.45u ng=4           ; fingers of 1 um, one of them copied in vddl_detect
+xn1e s1 holdb VSS VSS sg13_hv_nmos w=4u l=0.6u ng=4      ; as xn1
+xn2 y inb s2 VSS sg13_hv_nmos w=4u l=0.45u ng=4          ; matches xn1
+xn2e s2 holdb VSS VSS sg13_hv_nmos w=4u l=0.6u ng=4      ; matches xn1e
+xhold y HOLD VSS VSS sg13_hv_nmos w=1u l=0.6u            ; overpowers the pull-up of y
+xp1 x y p1 VDD sg13_hv_pmos w=0.3u l=10u                 ; cross-coupled
+xl1 p1 VSS VDD VDD sg13_hv_pmos w=0.3u l=10u             ; current limit
+xp2 y x p2 VDD sg13_hv_pmos w=0.3u l=10u                 ; matches xp1
+xl2 p2 VSS VDD VDD sg13_hv_pmos w=0.3u l=10u             ; matches xl1
 
-* OUTPUT INVERTERS
-* Each output drives up to 32 transmission-gate gates, about 1.3 pF with wiring.
-xop OUT x VDD VDD sg13_hv_pmos w=4u l=0.45u              ; sized for the 1.3 pF gate load
-xon OUT x VSS VSS sg13_hv_nmos w=2u l=0.6u               ; half of xop, full-swing gate
-xobp OUTB y VDD VDD sg13_hv_pmos w=4u l=0.45u            ; as xop
-xobn OUTB y VSS VSS sg13_hv_nmos w=2u l=0.6u             ; as xon
+* OUTPUT BUFFERS
+* A small first inverter keeps the latch nodes light and the slow latch edges from
+* drawing crowbar current through the output stage.
+xap xa y VDD VDD sg13_hv_pmos w=1u l=0.45u
+xan xa y VSS VSS sg13_hv_nmos w=0.5u l=0.6u              ; full-swing gate
+xbp xb x VDD VDD sg13_hv_pmos w=1u l=0.45u               ; as xap
+xbn xb x VSS VSS sg13_hv_nmos w=0.5u l=0.6u              ; as xan
+
+* Each output drives up to 32 transmission-gate gates, about 1.3 pF with wiring. The
+* output stage is kept weak, about 30 uA, so a code change that moves every line at
+* once draws the rail's charge over a tenth of a microsecond, which the pass device
+* follows; a fast stage emptied the reservoir in nanoseconds.
+xop OUT xa VDD VDD sg13_hv_pmos w=0.5u l=1u              ; 1.3 pF in about 0.15 us
+xon OUT xa VSS VSS sg13_hv_nmos w=0.3u l=1.2u            ; matches xop
+xobp OUTB xb VDD VDD sg13_hv_pmos w=0.5u l=1u            ; as xop
+xobn OUTB xb VSS VSS sg13_hv_nmos w=0.3u l=1.2u          ; as xon
 .ends

@@ -21,4 +21,13 @@ xmout OUT first_out VSS VSS sg13_hv_nmos w=100u l=2u ng=4              ; near we
 * COMPENSATION
 xrz first_out comp VSS rppd w=1u l=58u                                 ; 15 kOhm, above 1/gm of xmout
 xcc comp OUT cap_cmim w=54u l=54u                                      ; 4.4 pF
+
+* INPUT DECOUPLING
+* The input pair couples every fast step of the output back into INP through its gate
+* capacitance. A DAC code change kicks the string, and V_REF, whose only load is the
+* core's 25 kOhm output leg, followed it by up to 100 mV for 50 ns. The cap holds INP
+* against that charge, and V_REF recovers through the output leg in a quarter of a
+* microsecond.
+xcin0 INP VSS cap_cmim w=57.7u l=57.7u                  ; two squares make 10 pF, six times the pair's gate
+xcin1 INP VSS cap_cmim w=57.7u l=57.7u
 .ends refbuf

@@ -10,7 +10,7 @@ module segref_ctrl (
     output logic [3:0] EN
 );
 
-  localparam logic [3:0] LAST_STEP = 4'd10;
+  localparam logic [3:0] LAST_STEP = 4'd11;
   localparam logic [5:0] FULL_SCALE = 6'd63;
 
   logic       clear_n;          // low in reset and out of test mode
@@ -27,17 +27,23 @@ module segref_ctrl (
   assign clear_n = rst_n & test;
 
   // STEP TABLE
+  // The tester capacitor holds the pin through each 0000 step, and a core
+  // channel opens only onto a pin already near its node: VREF after VOUT at
+  // code 63, VBE8 after VOUT at code 0, VBE1 after VBE8. A pin far from a core
+  // node would pull the core's loop toward collapse through the channel.
   always_comb begin
     next_step = (step >= LAST_STEP) ? 4'd0 : step + 4'd1;
     case (next_step)
-      4'd1:    begin next_enable = 4'b0001; next_code = FULL_SCALE; end
-      4'd3:    begin next_enable = 4'b0010; next_code = FULL_SCALE; end
-      4'd5:    begin next_enable = 4'b0100; next_code = FULL_SCALE; end
-      4'd6:    begin next_enable = 4'b0000; next_code = 6'd0;       end
+      4'd1:    begin next_enable = 4'b1000; next_code = FULL_SCALE; end
+      4'd3:    begin next_enable = 4'b0100; next_code = FULL_SCALE; end
+      4'd4:    begin next_enable = 4'b0000; next_code = 6'd42;      end
+      4'd5:    begin next_enable = 4'b1000; next_code = 6'd42;      end
+      4'd6:    begin next_enable = 4'b1000; next_code = 6'd21;      end
       4'd7:    begin next_enable = 4'b1000; next_code = 6'd0;       end
-      4'd8:    begin next_enable = 4'b1000; next_code = 6'd21;      end
-      4'd9:    begin next_enable = 4'b1000; next_code = 6'd42;      end
-      4'd10:   begin next_enable = 4'b1000; next_code = FULL_SCALE; end
+      4'd9:    begin next_enable = 4'b0010; next_code = 6'd0;       end
+      4'd11:   begin next_enable = 4'b0001; next_code = 6'd0;       end
+      4'd8,
+      4'd10:   begin next_enable = 4'b0000; next_code = 6'd0;       end
       default: begin next_enable = 4'b0000; next_code = FULL_SCALE; end
     endcase
   end

@@ -192,22 +192,22 @@ if hv_v > hv_vmax
   let hv_vmax = hv_v
   set hv_worst = "xdut.xstart.xms vds"
 end
-let hv_v = vecmax(abs(v(xdut.xstart.kx) - 0))
+let hv_v = vecmax(abs(v(xdut.xstart.kx) - v(xdut.xstart.kb)))
 if hv_v > hv_vmax
   let hv_vmax = hv_v
   set hv_worst = "xdut.xstart.xmk vgs"
 end
-let hv_v = vecmax(abs(v(xdut.pb) - 0))
+let hv_v = vecmax(abs(v(xdut.pb) - v(xdut.xstart.kb)))
 if hv_v > hv_vmax
   let hv_vmax = hv_v
   set hv_worst = "xdut.xstart.xmk vds"
 end
-let hv_v = vecmax(abs(v(xdut.xstart.kx) - 0))
+let hv_v = vecmax(abs(v(xdut.xstart.kx) - v(xdut.xstart.kc)))
 if hv_v > hv_vmax
   let hv_vmax = hv_v
   set hv_worst = "xdut.xstart.xmkc vgs"
 end
-let hv_v = vecmax(abs(v(xdut.pc) - 0))
+let hv_v = vecmax(abs(v(xdut.pc) - v(xdut.xstart.kc)))
 if hv_v > hv_vmax
   let hv_vmax = hv_v
   set hv_worst = "xdut.xstart.xmkc vds"
@@ -3012,6 +3012,36 @@ if hv_v > hv_vmax
   let hv_vmax = hv_v
   set hv_worst = "xdut.xrail.xmnd vds"
 end
+let hv_v = vecmax(abs(v(xdut.xrail.tb) - v(xdut.xrail.filt)))
+if hv_v > hv_vmax
+  let hv_vmax = hv_v
+  set hv_worst = "xdut.xrail.xbyp vgs"
+end
+let hv_v = vecmax(abs(v(xdut.vref) - v(xdut.xrail.filt)))
+if hv_v > hv_vmax
+  let hv_vmax = hv_v
+  set hv_worst = "xdut.xrail.xbyp vds"
+end
+let hv_v = vecmax(abs(v(xdut.xrail.t) - v(xdut.vrail)))
+if hv_v > hv_vmax
+  let hv_vmax = hv_v
+  set hv_worst = "xdut.xrail.xtp vgs"
+end
+let hv_v = vecmax(abs(v(xdut.xrail.tb) - v(xdut.vrail)))
+if hv_v > hv_vmax
+  let hv_vmax = hv_v
+  set hv_worst = "xdut.xrail.xtp vds"
+end
+let hv_v = vecmax(abs(v(xdut.xrail.t) - 0))
+if hv_v > hv_vmax
+  let hv_vmax = hv_v
+  set hv_worst = "xdut.xrail.xtn vgs"
+end
+let hv_v = vecmax(abs(v(xdut.xrail.tb) - 0))
+if hv_v > hv_vmax
+  let hv_vmax = hv_v
+  set hv_worst = "xdut.xrail.xtn vds"
+end
 let hv_v = vecmax(abs(v(xdut.xrail.nb) - 0))
 if hv_v > hv_vmax
   let hv_vmax = hv_v
@@ -3022,7 +3052,7 @@ if hv_v > hv_vmax
   let hv_vmax = hv_v
   set hv_worst = "xdut.xrail.xmt vds"
 end
-let hv_v = vecmax(abs(v(xdut.vref) - v(xdut.xrail.tail)))
+let hv_v = vecmax(abs(v(xdut.xrail.filt) - v(xdut.xrail.tail)))
 if hv_v > hv_vmax
   let hv_vmax = hv_v
   set hv_worst = "xdut.xrail.xm1 vgs"
@@ -3072,26 +3102,6 @@ if hv_v > hv_vmax
   let hv_vmax = hv_v
   set hv_worst = "xdut.xrail.xmp vds"
 end
-let hv_v = vecmax(abs(0 - v(xdut.xrail.gate)))
-if hv_v > hv_vmax
-  let hv_vmax = hv_v
-  set hv_worst = "xdut.xrail.xpd1 vgs"
-end
-let hv_v = vecmax(abs(v(xdut.xrail.pd1) - v(xdut.xrail.gate)))
-if hv_v > hv_vmax
-  let hv_vmax = hv_v
-  set hv_worst = "xdut.xrail.xpd1 vds"
-end
-let hv_v = vecmax(abs(0 - v(xdut.xrail.pd1)))
-if hv_v > hv_vmax
-  let hv_vmax = hv_v
-  set hv_worst = "xdut.xrail.xpd2 vgs"
-end
-let hv_v = vecmax(abs(0 - v(xdut.xrail.pd1)))
-if hv_v > hv_vmax
-  let hv_vmax = hv_v
-  set hv_worst = "xdut.xrail.xpd2 vds"
-end
 let hv_v = vecmax(abs(v(xdut.xrail.gate) - v(vdd)))
 if hv_v > hv_vmax
   let hv_vmax = hv_v
@@ -3102,45 +3112,145 @@ if hv_v > hv_vmax
   let hv_vmax = hv_v
   set hv_worst = "xdut.xrail.xcl vds"
 end
-let hv_v = vecmax(abs(v(xdut.xdetect.up1) - v(xdut.vrail)))
+let hv_v = vecmax(abs(v(xdut.xrail.gate) - v(vdd)))
 if hv_v > hv_vmax
   let hv_vmax = hv_v
-  set hv_worst = "xdut.xdetect.xmu1 vgs"
+  set hv_worst = "xdut.xrail.xss vgs"
 end
-let hv_v = vecmax(abs(v(xdut.xdetect.up1) - v(xdut.vrail)))
+let hv_v = vecmax(abs(v(xdut.xrail.sense) - v(vdd)))
 if hv_v > hv_vmax
   let hv_vmax = hv_v
-  set hv_worst = "xdut.xdetect.xmu1 vds"
+  set hv_worst = "xdut.xrail.xss vds"
 end
-let hv_v = vecmax(abs(v(vddl) - v(xdut.xdetect.up1)))
+let hv_v = vecmax(abs(v(xdut.xrail.sense) - 0))
 if hv_v > hv_vmax
   let hv_vmax = hv_v
-  set hv_worst = "xdut.xdetect.xmu2 vgs"
+  set hv_worst = "xdut.xrail.xsd vgs"
 end
-let hv_v = vecmax(abs(v(xdut.xdetect.sense) - v(xdut.xdetect.up1)))
+let hv_v = vecmax(abs(v(xdut.xrail.sense) - 0))
 if hv_v > hv_vmax
   let hv_vmax = hv_v
-  set hv_worst = "xdut.xdetect.xmu2 vds"
+  set hv_worst = "xdut.xrail.xsd vds"
 end
-let hv_v = vecmax(abs(v(xdut.xdetect.senseb) - v(xdut.vrail)))
+let hv_v = vecmax(abs(v(xdut.xrail.sense) - 0))
 if hv_v > hv_vmax
   let hv_vmax = hv_v
-  set hv_worst = "xdut.xdetect.xmk vgs"
+  set hv_worst = "xdut.xrail.xsm vgs"
 end
-let hv_v = vecmax(abs(v(xdut.xdetect.sense) - v(xdut.vrail)))
+let hv_v = vecmax(abs(v(xdut.xrail.k) - 0))
 if hv_v > hv_vmax
   let hv_vmax = hv_v
-  set hv_worst = "xdut.xdetect.xmk vds"
+  set hv_worst = "xdut.xrail.xsm vds"
 end
-let hv_v = vecmax(abs(v(vddl) - 0))
+let hv_v = vecmax(abs(v(xdut.xrail.nb) - 0))
 if hv_v > hv_vmax
   let hv_vmax = hv_v
-  set hv_worst = "xdut.xdetect.xms vgs"
+  set hv_worst = "xdut.xrail.xbn vgs"
 end
-let hv_v = vecmax(abs(v(xdut.xdetect.sense) - 0))
+let hv_v = vecmax(abs(v(xdut.xrail.pr) - 0))
 if hv_v > hv_vmax
   let hv_vmax = hv_v
-  set hv_worst = "xdut.xdetect.xms vds"
+  set hv_worst = "xdut.xrail.xbn vds"
+end
+let hv_v = vecmax(abs(v(xdut.xrail.pr) - v(xdut.vrail)))
+if hv_v > hv_vmax
+  let hv_vmax = hv_v
+  set hv_worst = "xdut.xrail.xbp vgs"
+end
+let hv_v = vecmax(abs(v(xdut.xrail.pr) - v(xdut.vrail)))
+if hv_v > hv_vmax
+  let hv_vmax = hv_v
+  set hv_worst = "xdut.xrail.xbp vds"
+end
+let hv_v = vecmax(abs(v(xdut.xrail.pr) - v(xdut.vrail)))
+if hv_v > hv_vmax
+  let hv_vmax = hv_v
+  set hv_worst = "xdut.xrail.xkp vgs"
+end
+let hv_v = vecmax(abs(v(xdut.xrail.k) - v(xdut.vrail)))
+if hv_v > hv_vmax
+  let hv_vmax = hv_v
+  set hv_worst = "xdut.xrail.xkp vds"
+end
+let hv_v = vecmax(abs(v(xdut.xrail.k) - 0))
+if hv_v > hv_vmax
+  let hv_vmax = hv_v
+  set hv_worst = "xdut.xrail.xkd vgs"
+end
+let hv_v = vecmax(abs(v(xdut.xrail.k) - 0))
+if hv_v > hv_vmax
+  let hv_vmax = hv_v
+  set hv_worst = "xdut.xrail.xkd vds"
+end
+let hv_v = vecmax(abs(v(xdut.xrail.k) - 0))
+if hv_v > hv_vmax
+  let hv_vmax = hv_v
+  set hv_worst = "xdut.xrail.xsink vgs"
+end
+let hv_v = vecmax(abs(v(xdut.vrail) - 0))
+if hv_v > hv_vmax
+  let hv_vmax = hv_v
+  set hv_worst = "xdut.xrail.xsink vds"
+end
+let hv_v = vecmax(abs(v(vddl) - v(xdut.xdetect.s1)))
+if hv_v > hv_vmax
+  let hv_vmax = hv_v
+  set hv_worst = "xdut.xdetect.xmn vgs"
+end
+let hv_v = vecmax(abs(v(xdut.xdetect.sense) - v(xdut.xdetect.s1)))
+if hv_v > hv_vmax
+  let hv_vmax = hv_v
+  set hv_worst = "xdut.xdetect.xmn vds"
+end
+let hv_v = vecmax(abs(v(xdut.vrail) - 0))
+if hv_v > hv_vmax
+  let hv_vmax = hv_v
+  set hv_worst = "xdut.xdetect.xme vgs"
+end
+let hv_v = vecmax(abs(v(xdut.xdetect.s1) - 0))
+if hv_v > hv_vmax
+  let hv_vmax = hv_v
+  set hv_worst = "xdut.xdetect.xme vds"
+end
+let hv_v = vecmax(abs(0 - v(xdut.xdetect.p1)))
+if hv_v > hv_vmax
+  let hv_vmax = hv_v
+  set hv_worst = "xdut.xdetect.xmp1 vgs"
+end
+let hv_v = vecmax(abs(v(xdut.xdetect.sense) - v(xdut.xdetect.p1)))
+if hv_v > hv_vmax
+  let hv_vmax = hv_v
+  set hv_worst = "xdut.xdetect.xmp1 vds"
+end
+let hv_v = vecmax(abs(0 - v(xdut.xdetect.p2)))
+if hv_v > hv_vmax
+  let hv_vmax = hv_v
+  set hv_worst = "xdut.xdetect.xmp2 vgs"
+end
+let hv_v = vecmax(abs(v(xdut.xdetect.p1) - v(xdut.xdetect.p2)))
+if hv_v > hv_vmax
+  let hv_vmax = hv_v
+  set hv_worst = "xdut.xdetect.xmp2 vds"
+end
+let hv_v = vecmax(abs(0 - v(xdut.xdetect.p3)))
+if hv_v > hv_vmax
+  let hv_vmax = hv_v
+  set hv_worst = "xdut.xdetect.xmp3 vgs"
+end
+let hv_v = vecmax(abs(v(xdut.xdetect.p2) - v(xdut.xdetect.p3)))
+if hv_v > hv_vmax
+  let hv_vmax = hv_v
+  set hv_worst = "xdut.xdetect.xmp3 vds"
+end
+let hv_v = vecmax(abs(0 - v(xdut.vrail)))
+if hv_v > hv_vmax
+  let hv_vmax = hv_v
+  set hv_worst = "xdut.xdetect.xmp4 vgs"
+end
+let hv_v = vecmax(abs(v(xdut.xdetect.p3) - v(xdut.vrail)))
+if hv_v > hv_vmax
+  let hv_vmax = hv_v
+  set hv_worst = "xdut.xdetect.xmp4 vds"
 end
 let hv_v = vecmax(abs(v(xdut.xdetect.sense) - v(xdut.vrail)))
 if hv_v > hv_vmax
@@ -3167,7 +3277,7 @@ if hv_v > hv_vmax
   let hv_vmax = hv_v
   set hv_worst = "xdut.xdetect.xmi2p vgs"
 end
-let hv_v = vecmax(abs(v(xdut.hold) - v(xdut.vrail)))
+let hv_v = vecmax(abs(v(xdut.xdetect.n2) - v(xdut.vrail)))
 if hv_v > hv_vmax
   let hv_vmax = hv_v
   set hv_worst = "xdut.xdetect.xmi2p vds"
@@ -3177,10 +3287,50 @@ if hv_v > hv_vmax
   let hv_vmax = hv_v
   set hv_worst = "xdut.xdetect.xmi2n vgs"
 end
-let hv_v = vecmax(abs(v(xdut.hold) - 0))
+let hv_v = vecmax(abs(v(xdut.xdetect.n2) - 0))
 if hv_v > hv_vmax
   let hv_vmax = hv_v
   set hv_worst = "xdut.xdetect.xmi2n vds"
+end
+let hv_v = vecmax(abs(v(xdut.xdetect.n2) - v(xdut.vrail)))
+if hv_v > hv_vmax
+  let hv_vmax = hv_v
+  set hv_worst = "xdut.xdetect.xmi3p vgs"
+end
+let hv_v = vecmax(abs(v(xdut.xdetect.n3) - v(xdut.vrail)))
+if hv_v > hv_vmax
+  let hv_vmax = hv_v
+  set hv_worst = "xdut.xdetect.xmi3p vds"
+end
+let hv_v = vecmax(abs(v(xdut.xdetect.n2) - 0))
+if hv_v > hv_vmax
+  let hv_vmax = hv_v
+  set hv_worst = "xdut.xdetect.xmi3n vgs"
+end
+let hv_v = vecmax(abs(v(xdut.xdetect.n3) - 0))
+if hv_v > hv_vmax
+  let hv_vmax = hv_v
+  set hv_worst = "xdut.xdetect.xmi3n vds"
+end
+let hv_v = vecmax(abs(v(xdut.xdetect.n3) - v(xdut.vrail)))
+if hv_v > hv_vmax
+  let hv_vmax = hv_v
+  set hv_worst = "xdut.xdetect.xmi4p vgs"
+end
+let hv_v = vecmax(abs(v(xdut.hold) - v(xdut.vrail)))
+if hv_v > hv_vmax
+  let hv_vmax = hv_v
+  set hv_worst = "xdut.xdetect.xmi4p vds"
+end
+let hv_v = vecmax(abs(v(xdut.xdetect.n3) - 0))
+if hv_v > hv_vmax
+  let hv_vmax = hv_v
+  set hv_worst = "xdut.xdetect.xmi4n vgs"
+end
+let hv_v = vecmax(abs(v(xdut.hold) - 0))
+if hv_v > hv_vmax
+  let hv_vmax = hv_v
+  set hv_worst = "xdut.xdetect.xmi4n vds"
 end
 let hv_v = vecmax(abs(v(xdut.hold) - v(xdut.vrail)))
 if hv_v > hv_vmax
@@ -3252,27 +3402,87 @@ if hv_v > hv_vmax
   let hv_vmax = hv_v
   set hv_worst = "xdut.xshift_code0.xhold vds"
 end
-let hv_v = vecmax(abs(v(xdut.xshift_code0.y) - v(xdut.vrail)))
+let hv_v = vecmax(abs(v(xdut.xshift_code0.y) - v(xdut.xshift_code0.p1)))
 if hv_v > hv_vmax
   let hv_vmax = hv_v
   set hv_worst = "xdut.xshift_code0.xp1 vgs"
 end
-let hv_v = vecmax(abs(v(xdut.xshift_code0.x) - v(xdut.vrail)))
+let hv_v = vecmax(abs(v(xdut.xshift_code0.x) - v(xdut.xshift_code0.p1)))
 if hv_v > hv_vmax
   let hv_vmax = hv_v
   set hv_worst = "xdut.xshift_code0.xp1 vds"
 end
-let hv_v = vecmax(abs(v(xdut.xshift_code0.x) - v(xdut.vrail)))
+let hv_v = vecmax(abs(0 - v(xdut.vrail)))
+if hv_v > hv_vmax
+  let hv_vmax = hv_v
+  set hv_worst = "xdut.xshift_code0.xl1 vgs"
+end
+let hv_v = vecmax(abs(v(xdut.xshift_code0.p1) - v(xdut.vrail)))
+if hv_v > hv_vmax
+  let hv_vmax = hv_v
+  set hv_worst = "xdut.xshift_code0.xl1 vds"
+end
+let hv_v = vecmax(abs(v(xdut.xshift_code0.x) - v(xdut.xshift_code0.p2)))
 if hv_v > hv_vmax
   let hv_vmax = hv_v
   set hv_worst = "xdut.xshift_code0.xp2 vgs"
 end
-let hv_v = vecmax(abs(v(xdut.xshift_code0.y) - v(xdut.vrail)))
+let hv_v = vecmax(abs(v(xdut.xshift_code0.y) - v(xdut.xshift_code0.p2)))
 if hv_v > hv_vmax
   let hv_vmax = hv_v
   set hv_worst = "xdut.xshift_code0.xp2 vds"
 end
+let hv_v = vecmax(abs(0 - v(xdut.vrail)))
+if hv_v > hv_vmax
+  let hv_vmax = hv_v
+  set hv_worst = "xdut.xshift_code0.xl2 vgs"
+end
+let hv_v = vecmax(abs(v(xdut.xshift_code0.p2) - v(xdut.vrail)))
+if hv_v > hv_vmax
+  let hv_vmax = hv_v
+  set hv_worst = "xdut.xshift_code0.xl2 vds"
+end
+let hv_v = vecmax(abs(v(xdut.xshift_code0.y) - v(xdut.vrail)))
+if hv_v > hv_vmax
+  let hv_vmax = hv_v
+  set hv_worst = "xdut.xshift_code0.xap vgs"
+end
+let hv_v = vecmax(abs(v(xdut.xshift_code0.xa) - v(xdut.vrail)))
+if hv_v > hv_vmax
+  let hv_vmax = hv_v
+  set hv_worst = "xdut.xshift_code0.xap vds"
+end
+let hv_v = vecmax(abs(v(xdut.xshift_code0.y) - 0))
+if hv_v > hv_vmax
+  let hv_vmax = hv_v
+  set hv_worst = "xdut.xshift_code0.xan vgs"
+end
+let hv_v = vecmax(abs(v(xdut.xshift_code0.xa) - 0))
+if hv_v > hv_vmax
+  let hv_vmax = hv_v
+  set hv_worst = "xdut.xshift_code0.xan vds"
+end
 let hv_v = vecmax(abs(v(xdut.xshift_code0.x) - v(xdut.vrail)))
+if hv_v > hv_vmax
+  let hv_vmax = hv_v
+  set hv_worst = "xdut.xshift_code0.xbp vgs"
+end
+let hv_v = vecmax(abs(v(xdut.xshift_code0.xb) - v(xdut.vrail)))
+if hv_v > hv_vmax
+  let hv_vmax = hv_v
+  set hv_worst = "xdut.xshift_code0.xbp vds"
+end
+let hv_v = vecmax(abs(v(xdut.xshift_code0.x) - 0))
+if hv_v > hv_vmax
+  let hv_vmax = hv_v
+  set hv_worst = "xdut.xshift_code0.xbn vgs"
+end
+let hv_v = vecmax(abs(v(xdut.xshift_code0.xb) - 0))
+if hv_v > hv_vmax
+  let hv_vmax = hv_v
+  set hv_worst = "xdut.xshift_code0.xbn vds"
+end
+let hv_v = vecmax(abs(v(xdut.xshift_code0.xa) - v(xdut.vrail)))
 if hv_v > hv_vmax
   let hv_vmax = hv_v
   set hv_worst = "xdut.xshift_code0.xop vgs"
@@ -3282,7 +3492,7 @@ if hv_v > hv_vmax
   let hv_vmax = hv_v
   set hv_worst = "xdut.xshift_code0.xop vds"
 end
-let hv_v = vecmax(abs(v(xdut.xshift_code0.x) - 0))
+let hv_v = vecmax(abs(v(xdut.xshift_code0.xa) - 0))
 if hv_v > hv_vmax
   let hv_vmax = hv_v
   set hv_worst = "xdut.xshift_code0.xon vgs"
@@ -3292,7 +3502,7 @@ if hv_v > hv_vmax
   let hv_vmax = hv_v
   set hv_worst = "xdut.xshift_code0.xon vds"
 end
-let hv_v = vecmax(abs(v(xdut.xshift_code0.y) - v(xdut.vrail)))
+let hv_v = vecmax(abs(v(xdut.xshift_code0.xb) - v(xdut.vrail)))
 if hv_v > hv_vmax
   let hv_vmax = hv_v
   set hv_worst = "xdut.xshift_code0.xobp vgs"
@@ -3302,7 +3512,7 @@ if hv_v > hv_vmax
   let hv_vmax = hv_v
   set hv_worst = "xdut.xshift_code0.xobp vds"
 end
-let hv_v = vecmax(abs(v(xdut.xshift_code0.y) - 0))
+let hv_v = vecmax(abs(v(xdut.xshift_code0.xb) - 0))
 if hv_v > hv_vmax
   let hv_vmax = hv_v
   set hv_worst = "xdut.xshift_code0.xobn vgs"
@@ -3382,27 +3592,87 @@ if hv_v > hv_vmax
   let hv_vmax = hv_v
   set hv_worst = "xdut.xshift_code1.xhold vds"
 end
-let hv_v = vecmax(abs(v(xdut.xshift_code1.y) - v(xdut.vrail)))
+let hv_v = vecmax(abs(v(xdut.xshift_code1.y) - v(xdut.xshift_code1.p1)))
 if hv_v > hv_vmax
   let hv_vmax = hv_v
   set hv_worst = "xdut.xshift_code1.xp1 vgs"
 end
-let hv_v = vecmax(abs(v(xdut.xshift_code1.x) - v(xdut.vrail)))
+let hv_v = vecmax(abs(v(xdut.xshift_code1.x) - v(xdut.xshift_code1.p1)))
 if hv_v > hv_vmax
   let hv_vmax = hv_v
   set hv_worst = "xdut.xshift_code1.xp1 vds"
 end
-let hv_v = vecmax(abs(v(xdut.xshift_code1.x) - v(xdut.vrail)))
+let hv_v = vecmax(abs(0 - v(xdut.vrail)))
+if hv_v > hv_vmax
+  let hv_vmax = hv_v
+  set hv_worst = "xdut.xshift_code1.xl1 vgs"
+end
+let hv_v = vecmax(abs(v(xdut.xshift_code1.p1) - v(xdut.vrail)))
+if hv_v > hv_vmax
+  let hv_vmax = hv_v
+  set hv_worst = "xdut.xshift_code1.xl1 vds"
+end
+let hv_v = vecmax(abs(v(xdut.xshift_code1.x) - v(xdut.xshift_code1.p2)))
 if hv_v > hv_vmax
   let hv_vmax = hv_v
   set hv_worst = "xdut.xshift_code1.xp2 vgs"
 end
-let hv_v = vecmax(abs(v(xdut.xshift_code1.y) - v(xdut.vrail)))
+let hv_v = vecmax(abs(v(xdut.xshift_code1.y) - v(xdut.xshift_code1.p2)))
 if hv_v > hv_vmax
   let hv_vmax = hv_v
   set hv_worst = "xdut.xshift_code1.xp2 vds"
 end
+let hv_v = vecmax(abs(0 - v(xdut.vrail)))
+if hv_v > hv_vmax
+  let hv_vmax = hv_v
+  set hv_worst = "xdut.xshift_code1.xl2 vgs"
+end
+let hv_v = vecmax(abs(v(xdut.xshift_code1.p2) - v(xdut.vrail)))
+if hv_v > hv_vmax
+  let hv_vmax = hv_v
+  set hv_worst = "xdut.xshift_code1.xl2 vds"
+end
+let hv_v = vecmax(abs(v(xdut.xshift_code1.y) - v(xdut.vrail)))
+if hv_v > hv_vmax
+  let hv_vmax = hv_v
+  set hv_worst = "xdut.xshift_code1.xap vgs"
+end
+let hv_v = vecmax(abs(v(xdut.xshift_code1.xa) - v(xdut.vrail)))
+if hv_v > hv_vmax
+  let hv_vmax = hv_v
+  set hv_worst = "xdut.xshift_code1.xap vds"
+end
+let hv_v = vecmax(abs(v(xdut.xshift_code1.y) - 0))
+if hv_v > hv_vmax
+  let hv_vmax = hv_v
+  set hv_worst = "xdut.xshift_code1.xan vgs"
+end
+let hv_v = vecmax(abs(v(xdut.xshift_code1.xa) - 0))
+if hv_v > hv_vmax
+  let hv_vmax = hv_v
+  set hv_worst = "xdut.xshift_code1.xan vds"
+end
 let hv_v = vecmax(abs(v(xdut.xshift_code1.x) - v(xdut.vrail)))
+if hv_v > hv_vmax
+  let hv_vmax = hv_v
+  set hv_worst = "xdut.xshift_code1.xbp vgs"
+end
+let hv_v = vecmax(abs(v(xdut.xshift_code1.xb) - v(xdut.vrail)))
+if hv_v > hv_vmax
+  let hv_vmax = hv_v
+  set hv_worst = "xdut.xshift_code1.xbp vds"
+end
+let hv_v = vecmax(abs(v(xdut.xshift_code1.x) - 0))
+if hv_v > hv_vmax
+  let hv_vmax = hv_v
+  set hv_worst = "xdut.xshift_code1.xbn vgs"
+end
+let hv_v = vecmax(abs(v(xdut.xshift_code1.xb) - 0))
+if hv_v > hv_vmax
+  let hv_vmax = hv_v
+  set hv_worst = "xdut.xshift_code1.xbn vds"
+end
+let hv_v = vecmax(abs(v(xdut.xshift_code1.xa) - v(xdut.vrail)))
 if hv_v > hv_vmax
   let hv_vmax = hv_v
   set hv_worst = "xdut.xshift_code1.xop vgs"
@@ -3412,7 +3682,7 @@ if hv_v > hv_vmax
   let hv_vmax = hv_v
   set hv_worst = "xdut.xshift_code1.xop vds"
 end
-let hv_v = vecmax(abs(v(xdut.xshift_code1.x) - 0))
+let hv_v = vecmax(abs(v(xdut.xshift_code1.xa) - 0))
 if hv_v > hv_vmax
   let hv_vmax = hv_v
   set hv_worst = "xdut.xshift_code1.xon vgs"
@@ -3422,7 +3692,7 @@ if hv_v > hv_vmax
   let hv_vmax = hv_v
   set hv_worst = "xdut.xshift_code1.xon vds"
 end
-let hv_v = vecmax(abs(v(xdut.xshift_code1.y) - v(xdut.vrail)))
+let hv_v = vecmax(abs(v(xdut.xshift_code1.xb) - v(xdut.vrail)))
 if hv_v > hv_vmax
   let hv_vmax = hv_v
   set hv_worst = "xdut.xshift_code1.xobp vgs"
@@ -3432,7 +3702,7 @@ if hv_v > hv_vmax
   let hv_vmax = hv_v
   set hv_worst = "xdut.xshift_code1.xobp vds"
 end
-let hv_v = vecmax(abs(v(xdut.xshift_code1.y) - 0))
+let hv_v = vecmax(abs(v(xdut.xshift_code1.xb) - 0))
 if hv_v > hv_vmax
   let hv_vmax = hv_v
   set hv_worst = "xdut.xshift_code1.xobn vgs"
@@ -3512,27 +3782,87 @@ if hv_v > hv_vmax
   let hv_vmax = hv_v
   set hv_worst = "xdut.xshift_code2.xhold vds"
 end
-let hv_v = vecmax(abs(v(xdut.xshift_code2.y) - v(xdut.vrail)))
+let hv_v = vecmax(abs(v(xdut.xshift_code2.y) - v(xdut.xshift_code2.p1)))
 if hv_v > hv_vmax
   let hv_vmax = hv_v
   set hv_worst = "xdut.xshift_code2.xp1 vgs"
 end
-let hv_v = vecmax(abs(v(xdut.xshift_code2.x) - v(xdut.vrail)))
+let hv_v = vecmax(abs(v(xdut.xshift_code2.x) - v(xdut.xshift_code2.p1)))
 if hv_v > hv_vmax
   let hv_vmax = hv_v
   set hv_worst = "xdut.xshift_code2.xp1 vds"
 end
-let hv_v = vecmax(abs(v(xdut.xshift_code2.x) - v(xdut.vrail)))
+let hv_v = vecmax(abs(0 - v(xdut.vrail)))
+if hv_v > hv_vmax
+  let hv_vmax = hv_v
+  set hv_worst = "xdut.xshift_code2.xl1 vgs"
+end
+let hv_v = vecmax(abs(v(xdut.xshift_code2.p1) - v(xdut.vrail)))
+if hv_v > hv_vmax
+  let hv_vmax = hv_v
+  set hv_worst = "xdut.xshift_code2.xl1 vds"
+end
+let hv_v = vecmax(abs(v(xdut.xshift_code2.x) - v(xdut.xshift_code2.p2)))
 if hv_v > hv_vmax
   let hv_vmax = hv_v
   set hv_worst = "xdut.xshift_code2.xp2 vgs"
 end
-let hv_v = vecmax(abs(v(xdut.xshift_code2.y) - v(xdut.vrail)))
+let hv_v = vecmax(abs(v(xdut.xshift_code2.y) - v(xdut.xshift_code2.p2)))
 if hv_v > hv_vmax
   let hv_vmax = hv_v
   set hv_worst = "xdut.xshift_code2.xp2 vds"
 end
+let hv_v = vecmax(abs(0 - v(xdut.vrail)))
+if hv_v > hv_vmax
+  let hv_vmax = hv_v
+  set hv_worst = "xdut.xshift_code2.xl2 vgs"
+end
+let hv_v = vecmax(abs(v(xdut.xshift_code2.p2) - v(xdut.vrail)))
+if hv_v > hv_vmax
+  let hv_vmax = hv_v
+  set hv_worst = "xdut.xshift_code2.xl2 vds"
+end
+let hv_v = vecmax(abs(v(xdut.xshift_code2.y) - v(xdut.vrail)))
+if hv_v > hv_vmax
+  let hv_vmax = hv_v
+  set hv_worst = "xdut.xshift_code2.xap vgs"
+end
+let hv_v = vecmax(abs(v(xdut.xshift_code2.xa) - v(xdut.vrail)))
+if hv_v > hv_vmax
+  let hv_vmax = hv_v
+  set hv_worst = "xdut.xshift_code2.xap vds"
+end
+let hv_v = vecmax(abs(v(xdut.xshift_code2.y) - 0))
+if hv_v > hv_vmax
+  let hv_vmax = hv_v
+  set hv_worst = "xdut.xshift_code2.xan vgs"
+end
+let hv_v = vecmax(abs(v(xdut.xshift_code2.xa) - 0))
+if hv_v > hv_vmax
+  let hv_vmax = hv_v
+  set hv_worst = "xdut.xshift_code2.xan vds"
+end
 let hv_v = vecmax(abs(v(xdut.xshift_code2.x) - v(xdut.vrail)))
+if hv_v > hv_vmax
+  let hv_vmax = hv_v
+  set hv_worst = "xdut.xshift_code2.xbp vgs"
+end
+let hv_v = vecmax(abs(v(xdut.xshift_code2.xb) - v(xdut.vrail)))
+if hv_v > hv_vmax
+  let hv_vmax = hv_v
+  set hv_worst = "xdut.xshift_code2.xbp vds"
+end
+let hv_v = vecmax(abs(v(xdut.xshift_code2.x) - 0))
+if hv_v > hv_vmax
+  let hv_vmax = hv_v
+  set hv_worst = "xdut.xshift_code2.xbn vgs"
+end
+let hv_v = vecmax(abs(v(xdut.xshift_code2.xb) - 0))
+if hv_v > hv_vmax
+  let hv_vmax = hv_v
+  set hv_worst = "xdut.xshift_code2.xbn vds"
+end
+let hv_v = vecmax(abs(v(xdut.xshift_code2.xa) - v(xdut.vrail)))
 if hv_v > hv_vmax
   let hv_vmax = hv_v
   set hv_worst = "xdut.xshift_code2.xop vgs"
@@ -3542,7 +3872,7 @@ if hv_v > hv_vmax
   let hv_vmax = hv_v
   set hv_worst = "xdut.xshift_code2.xop vds"
 end
-let hv_v = vecmax(abs(v(xdut.xshift_code2.x) - 0))
+let hv_v = vecmax(abs(v(xdut.xshift_code2.xa) - 0))
 if hv_v > hv_vmax
   let hv_vmax = hv_v
   set hv_worst = "xdut.xshift_code2.xon vgs"
@@ -3552,7 +3882,7 @@ if hv_v > hv_vmax
   let hv_vmax = hv_v
   set hv_worst = "xdut.xshift_code2.xon vds"
 end
-let hv_v = vecmax(abs(v(xdut.xshift_code2.y) - v(xdut.vrail)))
+let hv_v = vecmax(abs(v(xdut.xshift_code2.xb) - v(xdut.vrail)))
 if hv_v > hv_vmax
   let hv_vmax = hv_v
   set hv_worst = "xdut.xshift_code2.xobp vgs"
@@ -3562,7 +3892,7 @@ if hv_v > hv_vmax
   let hv_vmax = hv_v
   set hv_worst = "xdut.xshift_code2.xobp vds"
 end
-let hv_v = vecmax(abs(v(xdut.xshift_code2.y) - 0))
+let hv_v = vecmax(abs(v(xdut.xshift_code2.xb) - 0))
 if hv_v > hv_vmax
   let hv_vmax = hv_v
   set hv_worst = "xdut.xshift_code2.xobn vgs"
@@ -3642,27 +3972,87 @@ if hv_v > hv_vmax
   let hv_vmax = hv_v
   set hv_worst = "xdut.xshift_code3.xhold vds"
 end
-let hv_v = vecmax(abs(v(xdut.xshift_code3.y) - v(xdut.vrail)))
+let hv_v = vecmax(abs(v(xdut.xshift_code3.y) - v(xdut.xshift_code3.p1)))
 if hv_v > hv_vmax
   let hv_vmax = hv_v
   set hv_worst = "xdut.xshift_code3.xp1 vgs"
 end
-let hv_v = vecmax(abs(v(xdut.xshift_code3.x) - v(xdut.vrail)))
+let hv_v = vecmax(abs(v(xdut.xshift_code3.x) - v(xdut.xshift_code3.p1)))
 if hv_v > hv_vmax
   let hv_vmax = hv_v
   set hv_worst = "xdut.xshift_code3.xp1 vds"
 end
-let hv_v = vecmax(abs(v(xdut.xshift_code3.x) - v(xdut.vrail)))
+let hv_v = vecmax(abs(0 - v(xdut.vrail)))
+if hv_v > hv_vmax
+  let hv_vmax = hv_v
+  set hv_worst = "xdut.xshift_code3.xl1 vgs"
+end
+let hv_v = vecmax(abs(v(xdut.xshift_code3.p1) - v(xdut.vrail)))
+if hv_v > hv_vmax
+  let hv_vmax = hv_v
+  set hv_worst = "xdut.xshift_code3.xl1 vds"
+end
+let hv_v = vecmax(abs(v(xdut.xshift_code3.x) - v(xdut.xshift_code3.p2)))
 if hv_v > hv_vmax
   let hv_vmax = hv_v
   set hv_worst = "xdut.xshift_code3.xp2 vgs"
 end
-let hv_v = vecmax(abs(v(xdut.xshift_code3.y) - v(xdut.vrail)))
+let hv_v = vecmax(abs(v(xdut.xshift_code3.y) - v(xdut.xshift_code3.p2)))
 if hv_v > hv_vmax
   let hv_vmax = hv_v
   set hv_worst = "xdut.xshift_code3.xp2 vds"
 end
+let hv_v = vecmax(abs(0 - v(xdut.vrail)))
+if hv_v > hv_vmax
+  let hv_vmax = hv_v
+  set hv_worst = "xdut.xshift_code3.xl2 vgs"
+end
+let hv_v = vecmax(abs(v(xdut.xshift_code3.p2) - v(xdut.vrail)))
+if hv_v > hv_vmax
+  let hv_vmax = hv_v
+  set hv_worst = "xdut.xshift_code3.xl2 vds"
+end
+let hv_v = vecmax(abs(v(xdut.xshift_code3.y) - v(xdut.vrail)))
+if hv_v > hv_vmax
+  let hv_vmax = hv_v
+  set hv_worst = "xdut.xshift_code3.xap vgs"
+end
+let hv_v = vecmax(abs(v(xdut.xshift_code3.xa) - v(xdut.vrail)))
+if hv_v > hv_vmax
+  let hv_vmax = hv_v
+  set hv_worst = "xdut.xshift_code3.xap vds"
+end
+let hv_v = vecmax(abs(v(xdut.xshift_code3.y) - 0))
+if hv_v > hv_vmax
+  let hv_vmax = hv_v
+  set hv_worst = "xdut.xshift_code3.xan vgs"
+end
+let hv_v = vecmax(abs(v(xdut.xshift_code3.xa) - 0))
+if hv_v > hv_vmax
+  let hv_vmax = hv_v
+  set hv_worst = "xdut.xshift_code3.xan vds"
+end
 let hv_v = vecmax(abs(v(xdut.xshift_code3.x) - v(xdut.vrail)))
+if hv_v > hv_vmax
+  let hv_vmax = hv_v
+  set hv_worst = "xdut.xshift_code3.xbp vgs"
+end
+let hv_v = vecmax(abs(v(xdut.xshift_code3.xb) - v(xdut.vrail)))
+if hv_v > hv_vmax
+  let hv_vmax = hv_v
+  set hv_worst = "xdut.xshift_code3.xbp vds"
+end
+let hv_v = vecmax(abs(v(xdut.xshift_code3.x) - 0))
+if hv_v > hv_vmax
+  let hv_vmax = hv_v
+  set hv_worst = "xdut.xshift_code3.xbn vgs"
+end
+let hv_v = vecmax(abs(v(xdut.xshift_code3.xb) - 0))
+if hv_v > hv_vmax
+  let hv_vmax = hv_v
+  set hv_worst = "xdut.xshift_code3.xbn vds"
+end
+let hv_v = vecmax(abs(v(xdut.xshift_code3.xa) - v(xdut.vrail)))
 if hv_v > hv_vmax
   let hv_vmax = hv_v
   set hv_worst = "xdut.xshift_code3.xop vgs"
@@ -3672,7 +4062,7 @@ if hv_v > hv_vmax
   let hv_vmax = hv_v
   set hv_worst = "xdut.xshift_code3.xop vds"
 end
-let hv_v = vecmax(abs(v(xdut.xshift_code3.x) - 0))
+let hv_v = vecmax(abs(v(xdut.xshift_code3.xa) - 0))
 if hv_v > hv_vmax
   let hv_vmax = hv_v
   set hv_worst = "xdut.xshift_code3.xon vgs"
@@ -3682,7 +4072,7 @@ if hv_v > hv_vmax
   let hv_vmax = hv_v
   set hv_worst = "xdut.xshift_code3.xon vds"
 end
-let hv_v = vecmax(abs(v(xdut.xshift_code3.y) - v(xdut.vrail)))
+let hv_v = vecmax(abs(v(xdut.xshift_code3.xb) - v(xdut.vrail)))
 if hv_v > hv_vmax
   let hv_vmax = hv_v
   set hv_worst = "xdut.xshift_code3.xobp vgs"
@@ -3692,7 +4082,7 @@ if hv_v > hv_vmax
   let hv_vmax = hv_v
   set hv_worst = "xdut.xshift_code3.xobp vds"
 end
-let hv_v = vecmax(abs(v(xdut.xshift_code3.y) - 0))
+let hv_v = vecmax(abs(v(xdut.xshift_code3.xb) - 0))
 if hv_v > hv_vmax
   let hv_vmax = hv_v
   set hv_worst = "xdut.xshift_code3.xobn vgs"
@@ -3772,27 +4162,87 @@ if hv_v > hv_vmax
   let hv_vmax = hv_v
   set hv_worst = "xdut.xshift_code4.xhold vds"
 end
-let hv_v = vecmax(abs(v(xdut.xshift_code4.y) - v(xdut.vrail)))
+let hv_v = vecmax(abs(v(xdut.xshift_code4.y) - v(xdut.xshift_code4.p1)))
 if hv_v > hv_vmax
   let hv_vmax = hv_v
   set hv_worst = "xdut.xshift_code4.xp1 vgs"
 end
-let hv_v = vecmax(abs(v(xdut.xshift_code4.x) - v(xdut.vrail)))
+let hv_v = vecmax(abs(v(xdut.xshift_code4.x) - v(xdut.xshift_code4.p1)))
 if hv_v > hv_vmax
   let hv_vmax = hv_v
   set hv_worst = "xdut.xshift_code4.xp1 vds"
 end
-let hv_v = vecmax(abs(v(xdut.xshift_code4.x) - v(xdut.vrail)))
+let hv_v = vecmax(abs(0 - v(xdut.vrail)))
+if hv_v > hv_vmax
+  let hv_vmax = hv_v
+  set hv_worst = "xdut.xshift_code4.xl1 vgs"
+end
+let hv_v = vecmax(abs(v(xdut.xshift_code4.p1) - v(xdut.vrail)))
+if hv_v > hv_vmax
+  let hv_vmax = hv_v
+  set hv_worst = "xdut.xshift_code4.xl1 vds"
+end
+let hv_v = vecmax(abs(v(xdut.xshift_code4.x) - v(xdut.xshift_code4.p2)))
 if hv_v > hv_vmax
   let hv_vmax = hv_v
   set hv_worst = "xdut.xshift_code4.xp2 vgs"
 end
-let hv_v = vecmax(abs(v(xdut.xshift_code4.y) - v(xdut.vrail)))
+let hv_v = vecmax(abs(v(xdut.xshift_code4.y) - v(xdut.xshift_code4.p2)))
 if hv_v > hv_vmax
   let hv_vmax = hv_v
   set hv_worst = "xdut.xshift_code4.xp2 vds"
 end
+let hv_v = vecmax(abs(0 - v(xdut.vrail)))
+if hv_v > hv_vmax
+  let hv_vmax = hv_v
+  set hv_worst = "xdut.xshift_code4.xl2 vgs"
+end
+let hv_v = vecmax(abs(v(xdut.xshift_code4.p2) - v(xdut.vrail)))
+if hv_v > hv_vmax
+  let hv_vmax = hv_v
+  set hv_worst = "xdut.xshift_code4.xl2 vds"
+end
+let hv_v = vecmax(abs(v(xdut.xshift_code4.y) - v(xdut.vrail)))
+if hv_v > hv_vmax
+  let hv_vmax = hv_v
+  set hv_worst = "xdut.xshift_code4.xap vgs"
+end
+let hv_v = vecmax(abs(v(xdut.xshift_code4.xa) - v(xdut.vrail)))
+if hv_v > hv_vmax
+  let hv_vmax = hv_v
+  set hv_worst = "xdut.xshift_code4.xap vds"
+end
+let hv_v = vecmax(abs(v(xdut.xshift_code4.y) - 0))
+if hv_v > hv_vmax
+  let hv_vmax = hv_v
+  set hv_worst = "xdut.xshift_code4.xan vgs"
+end
+let hv_v = vecmax(abs(v(xdut.xshift_code4.xa) - 0))
+if hv_v > hv_vmax
+  let hv_vmax = hv_v
+  set hv_worst = "xdut.xshift_code4.xan vds"
+end
 let hv_v = vecmax(abs(v(xdut.xshift_code4.x) - v(xdut.vrail)))
+if hv_v > hv_vmax
+  let hv_vmax = hv_v
+  set hv_worst = "xdut.xshift_code4.xbp vgs"
+end
+let hv_v = vecmax(abs(v(xdut.xshift_code4.xb) - v(xdut.vrail)))
+if hv_v > hv_vmax
+  let hv_vmax = hv_v
+  set hv_worst = "xdut.xshift_code4.xbp vds"
+end
+let hv_v = vecmax(abs(v(xdut.xshift_code4.x) - 0))
+if hv_v > hv_vmax
+  let hv_vmax = hv_v
+  set hv_worst = "xdut.xshift_code4.xbn vgs"
+end
+let hv_v = vecmax(abs(v(xdut.xshift_code4.xb) - 0))
+if hv_v > hv_vmax
+  let hv_vmax = hv_v
+  set hv_worst = "xdut.xshift_code4.xbn vds"
+end
+let hv_v = vecmax(abs(v(xdut.xshift_code4.xa) - v(xdut.vrail)))
 if hv_v > hv_vmax
   let hv_vmax = hv_v
   set hv_worst = "xdut.xshift_code4.xop vgs"
@@ -3802,7 +4252,7 @@ if hv_v > hv_vmax
   let hv_vmax = hv_v
   set hv_worst = "xdut.xshift_code4.xop vds"
 end
-let hv_v = vecmax(abs(v(xdut.xshift_code4.x) - 0))
+let hv_v = vecmax(abs(v(xdut.xshift_code4.xa) - 0))
 if hv_v > hv_vmax
   let hv_vmax = hv_v
   set hv_worst = "xdut.xshift_code4.xon vgs"
@@ -3812,7 +4262,7 @@ if hv_v > hv_vmax
   let hv_vmax = hv_v
   set hv_worst = "xdut.xshift_code4.xon vds"
 end
-let hv_v = vecmax(abs(v(xdut.xshift_code4.y) - v(xdut.vrail)))
+let hv_v = vecmax(abs(v(xdut.xshift_code4.xb) - v(xdut.vrail)))
 if hv_v > hv_vmax
   let hv_vmax = hv_v
   set hv_worst = "xdut.xshift_code4.xobp vgs"
@@ -3822,7 +4272,7 @@ if hv_v > hv_vmax
   let hv_vmax = hv_v
   set hv_worst = "xdut.xshift_code4.xobp vds"
 end
-let hv_v = vecmax(abs(v(xdut.xshift_code4.y) - 0))
+let hv_v = vecmax(abs(v(xdut.xshift_code4.xb) - 0))
 if hv_v > hv_vmax
   let hv_vmax = hv_v
   set hv_worst = "xdut.xshift_code4.xobn vgs"
@@ -3902,27 +4352,87 @@ if hv_v > hv_vmax
   let hv_vmax = hv_v
   set hv_worst = "xdut.xshift_code5.xhold vds"
 end
-let hv_v = vecmax(abs(v(xdut.xshift_code5.y) - v(xdut.vrail)))
+let hv_v = vecmax(abs(v(xdut.xshift_code5.y) - v(xdut.xshift_code5.p1)))
 if hv_v > hv_vmax
   let hv_vmax = hv_v
   set hv_worst = "xdut.xshift_code5.xp1 vgs"
 end
-let hv_v = vecmax(abs(v(xdut.xshift_code5.x) - v(xdut.vrail)))
+let hv_v = vecmax(abs(v(xdut.xshift_code5.x) - v(xdut.xshift_code5.p1)))
 if hv_v > hv_vmax
   let hv_vmax = hv_v
   set hv_worst = "xdut.xshift_code5.xp1 vds"
 end
-let hv_v = vecmax(abs(v(xdut.xshift_code5.x) - v(xdut.vrail)))
+let hv_v = vecmax(abs(0 - v(xdut.vrail)))
+if hv_v > hv_vmax
+  let hv_vmax = hv_v
+  set hv_worst = "xdut.xshift_code5.xl1 vgs"
+end
+let hv_v = vecmax(abs(v(xdut.xshift_code5.p1) - v(xdut.vrail)))
+if hv_v > hv_vmax
+  let hv_vmax = hv_v
+  set hv_worst = "xdut.xshift_code5.xl1 vds"
+end
+let hv_v = vecmax(abs(v(xdut.xshift_code5.x) - v(xdut.xshift_code5.p2)))
 if hv_v > hv_vmax
   let hv_vmax = hv_v
   set hv_worst = "xdut.xshift_code5.xp2 vgs"
 end
-let hv_v = vecmax(abs(v(xdut.xshift_code5.y) - v(xdut.vrail)))
+let hv_v = vecmax(abs(v(xdut.xshift_code5.y) - v(xdut.xshift_code5.p2)))
 if hv_v > hv_vmax
   let hv_vmax = hv_v
   set hv_worst = "xdut.xshift_code5.xp2 vds"
 end
+let hv_v = vecmax(abs(0 - v(xdut.vrail)))
+if hv_v > hv_vmax
+  let hv_vmax = hv_v
+  set hv_worst = "xdut.xshift_code5.xl2 vgs"
+end
+let hv_v = vecmax(abs(v(xdut.xshift_code5.p2) - v(xdut.vrail)))
+if hv_v > hv_vmax
+  let hv_vmax = hv_v
+  set hv_worst = "xdut.xshift_code5.xl2 vds"
+end
+let hv_v = vecmax(abs(v(xdut.xshift_code5.y) - v(xdut.vrail)))
+if hv_v > hv_vmax
+  let hv_vmax = hv_v
+  set hv_worst = "xdut.xshift_code5.xap vgs"
+end
+let hv_v = vecmax(abs(v(xdut.xshift_code5.xa) - v(xdut.vrail)))
+if hv_v > hv_vmax
+  let hv_vmax = hv_v
+  set hv_worst = "xdut.xshift_code5.xap vds"
+end
+let hv_v = vecmax(abs(v(xdut.xshift_code5.y) - 0))
+if hv_v > hv_vmax
+  let hv_vmax = hv_v
+  set hv_worst = "xdut.xshift_code5.xan vgs"
+end
+let hv_v = vecmax(abs(v(xdut.xshift_code5.xa) - 0))
+if hv_v > hv_vmax
+  let hv_vmax = hv_v
+  set hv_worst = "xdut.xshift_code5.xan vds"
+end
 let hv_v = vecmax(abs(v(xdut.xshift_code5.x) - v(xdut.vrail)))
+if hv_v > hv_vmax
+  let hv_vmax = hv_v
+  set hv_worst = "xdut.xshift_code5.xbp vgs"
+end
+let hv_v = vecmax(abs(v(xdut.xshift_code5.xb) - v(xdut.vrail)))
+if hv_v > hv_vmax
+  let hv_vmax = hv_v
+  set hv_worst = "xdut.xshift_code5.xbp vds"
+end
+let hv_v = vecmax(abs(v(xdut.xshift_code5.x) - 0))
+if hv_v > hv_vmax
+  let hv_vmax = hv_v
+  set hv_worst = "xdut.xshift_code5.xbn vgs"
+end
+let hv_v = vecmax(abs(v(xdut.xshift_code5.xb) - 0))
+if hv_v > hv_vmax
+  let hv_vmax = hv_v
+  set hv_worst = "xdut.xshift_code5.xbn vds"
+end
+let hv_v = vecmax(abs(v(xdut.xshift_code5.xa) - v(xdut.vrail)))
 if hv_v > hv_vmax
   let hv_vmax = hv_v
   set hv_worst = "xdut.xshift_code5.xop vgs"
@@ -3932,7 +4442,7 @@ if hv_v > hv_vmax
   let hv_vmax = hv_v
   set hv_worst = "xdut.xshift_code5.xop vds"
 end
-let hv_v = vecmax(abs(v(xdut.xshift_code5.x) - 0))
+let hv_v = vecmax(abs(v(xdut.xshift_code5.xa) - 0))
 if hv_v > hv_vmax
   let hv_vmax = hv_v
   set hv_worst = "xdut.xshift_code5.xon vgs"
@@ -3942,7 +4452,7 @@ if hv_v > hv_vmax
   let hv_vmax = hv_v
   set hv_worst = "xdut.xshift_code5.xon vds"
 end
-let hv_v = vecmax(abs(v(xdut.xshift_code5.y) - v(xdut.vrail)))
+let hv_v = vecmax(abs(v(xdut.xshift_code5.xb) - v(xdut.vrail)))
 if hv_v > hv_vmax
   let hv_vmax = hv_v
   set hv_worst = "xdut.xshift_code5.xobp vgs"
@@ -3952,7 +4462,7 @@ if hv_v > hv_vmax
   let hv_vmax = hv_v
   set hv_worst = "xdut.xshift_code5.xobp vds"
 end
-let hv_v = vecmax(abs(v(xdut.xshift_code5.y) - 0))
+let hv_v = vecmax(abs(v(xdut.xshift_code5.xb) - 0))
 if hv_v > hv_vmax
   let hv_vmax = hv_v
   set hv_worst = "xdut.xshift_code5.xobn vgs"
@@ -4032,27 +4542,87 @@ if hv_v > hv_vmax
   let hv_vmax = hv_v
   set hv_worst = "xdut.xshift_en0.xhold vds"
 end
-let hv_v = vecmax(abs(v(xdut.xshift_en0.y) - v(xdut.vrail)))
+let hv_v = vecmax(abs(v(xdut.xshift_en0.y) - v(xdut.xshift_en0.p1)))
 if hv_v > hv_vmax
   let hv_vmax = hv_v
   set hv_worst = "xdut.xshift_en0.xp1 vgs"
 end
-let hv_v = vecmax(abs(v(xdut.xshift_en0.x) - v(xdut.vrail)))
+let hv_v = vecmax(abs(v(xdut.xshift_en0.x) - v(xdut.xshift_en0.p1)))
 if hv_v > hv_vmax
   let hv_vmax = hv_v
   set hv_worst = "xdut.xshift_en0.xp1 vds"
 end
-let hv_v = vecmax(abs(v(xdut.xshift_en0.x) - v(xdut.vrail)))
+let hv_v = vecmax(abs(0 - v(xdut.vrail)))
+if hv_v > hv_vmax
+  let hv_vmax = hv_v
+  set hv_worst = "xdut.xshift_en0.xl1 vgs"
+end
+let hv_v = vecmax(abs(v(xdut.xshift_en0.p1) - v(xdut.vrail)))
+if hv_v > hv_vmax
+  let hv_vmax = hv_v
+  set hv_worst = "xdut.xshift_en0.xl1 vds"
+end
+let hv_v = vecmax(abs(v(xdut.xshift_en0.x) - v(xdut.xshift_en0.p2)))
 if hv_v > hv_vmax
   let hv_vmax = hv_v
   set hv_worst = "xdut.xshift_en0.xp2 vgs"
 end
-let hv_v = vecmax(abs(v(xdut.xshift_en0.y) - v(xdut.vrail)))
+let hv_v = vecmax(abs(v(xdut.xshift_en0.y) - v(xdut.xshift_en0.p2)))
 if hv_v > hv_vmax
   let hv_vmax = hv_v
   set hv_worst = "xdut.xshift_en0.xp2 vds"
 end
+let hv_v = vecmax(abs(0 - v(xdut.vrail)))
+if hv_v > hv_vmax
+  let hv_vmax = hv_v
+  set hv_worst = "xdut.xshift_en0.xl2 vgs"
+end
+let hv_v = vecmax(abs(v(xdut.xshift_en0.p2) - v(xdut.vrail)))
+if hv_v > hv_vmax
+  let hv_vmax = hv_v
+  set hv_worst = "xdut.xshift_en0.xl2 vds"
+end
+let hv_v = vecmax(abs(v(xdut.xshift_en0.y) - v(xdut.vrail)))
+if hv_v > hv_vmax
+  let hv_vmax = hv_v
+  set hv_worst = "xdut.xshift_en0.xap vgs"
+end
+let hv_v = vecmax(abs(v(xdut.xshift_en0.xa) - v(xdut.vrail)))
+if hv_v > hv_vmax
+  let hv_vmax = hv_v
+  set hv_worst = "xdut.xshift_en0.xap vds"
+end
+let hv_v = vecmax(abs(v(xdut.xshift_en0.y) - 0))
+if hv_v > hv_vmax
+  let hv_vmax = hv_v
+  set hv_worst = "xdut.xshift_en0.xan vgs"
+end
+let hv_v = vecmax(abs(v(xdut.xshift_en0.xa) - 0))
+if hv_v > hv_vmax
+  let hv_vmax = hv_v
+  set hv_worst = "xdut.xshift_en0.xan vds"
+end
 let hv_v = vecmax(abs(v(xdut.xshift_en0.x) - v(xdut.vrail)))
+if hv_v > hv_vmax
+  let hv_vmax = hv_v
+  set hv_worst = "xdut.xshift_en0.xbp vgs"
+end
+let hv_v = vecmax(abs(v(xdut.xshift_en0.xb) - v(xdut.vrail)))
+if hv_v > hv_vmax
+  let hv_vmax = hv_v
+  set hv_worst = "xdut.xshift_en0.xbp vds"
+end
+let hv_v = vecmax(abs(v(xdut.xshift_en0.x) - 0))
+if hv_v > hv_vmax
+  let hv_vmax = hv_v
+  set hv_worst = "xdut.xshift_en0.xbn vgs"
+end
+let hv_v = vecmax(abs(v(xdut.xshift_en0.xb) - 0))
+if hv_v > hv_vmax
+  let hv_vmax = hv_v
+  set hv_worst = "xdut.xshift_en0.xbn vds"
+end
+let hv_v = vecmax(abs(v(xdut.xshift_en0.xa) - v(xdut.vrail)))
 if hv_v > hv_vmax
   let hv_vmax = hv_v
   set hv_worst = "xdut.xshift_en0.xop vgs"
@@ -4062,7 +4632,7 @@ if hv_v > hv_vmax
   let hv_vmax = hv_v
   set hv_worst = "xdut.xshift_en0.xop vds"
 end
-let hv_v = vecmax(abs(v(xdut.xshift_en0.x) - 0))
+let hv_v = vecmax(abs(v(xdut.xshift_en0.xa) - 0))
 if hv_v > hv_vmax
   let hv_vmax = hv_v
   set hv_worst = "xdut.xshift_en0.xon vgs"
@@ -4072,7 +4642,7 @@ if hv_v > hv_vmax
   let hv_vmax = hv_v
   set hv_worst = "xdut.xshift_en0.xon vds"
 end
-let hv_v = vecmax(abs(v(xdut.xshift_en0.y) - v(xdut.vrail)))
+let hv_v = vecmax(abs(v(xdut.xshift_en0.xb) - v(xdut.vrail)))
 if hv_v > hv_vmax
   let hv_vmax = hv_v
   set hv_worst = "xdut.xshift_en0.xobp vgs"
@@ -4082,7 +4652,7 @@ if hv_v > hv_vmax
   let hv_vmax = hv_v
   set hv_worst = "xdut.xshift_en0.xobp vds"
 end
-let hv_v = vecmax(abs(v(xdut.xshift_en0.y) - 0))
+let hv_v = vecmax(abs(v(xdut.xshift_en0.xb) - 0))
 if hv_v > hv_vmax
   let hv_vmax = hv_v
   set hv_worst = "xdut.xshift_en0.xobn vgs"
@@ -4162,27 +4732,87 @@ if hv_v > hv_vmax
   let hv_vmax = hv_v
   set hv_worst = "xdut.xshift_en1.xhold vds"
 end
-let hv_v = vecmax(abs(v(xdut.xshift_en1.y) - v(xdut.vrail)))
+let hv_v = vecmax(abs(v(xdut.xshift_en1.y) - v(xdut.xshift_en1.p1)))
 if hv_v > hv_vmax
   let hv_vmax = hv_v
   set hv_worst = "xdut.xshift_en1.xp1 vgs"
 end
-let hv_v = vecmax(abs(v(xdut.xshift_en1.x) - v(xdut.vrail)))
+let hv_v = vecmax(abs(v(xdut.xshift_en1.x) - v(xdut.xshift_en1.p1)))
 if hv_v > hv_vmax
   let hv_vmax = hv_v
   set hv_worst = "xdut.xshift_en1.xp1 vds"
 end
-let hv_v = vecmax(abs(v(xdut.xshift_en1.x) - v(xdut.vrail)))
+let hv_v = vecmax(abs(0 - v(xdut.vrail)))
+if hv_v > hv_vmax
+  let hv_vmax = hv_v
+  set hv_worst = "xdut.xshift_en1.xl1 vgs"
+end
+let hv_v = vecmax(abs(v(xdut.xshift_en1.p1) - v(xdut.vrail)))
+if hv_v > hv_vmax
+  let hv_vmax = hv_v
+  set hv_worst = "xdut.xshift_en1.xl1 vds"
+end
+let hv_v = vecmax(abs(v(xdut.xshift_en1.x) - v(xdut.xshift_en1.p2)))
 if hv_v > hv_vmax
   let hv_vmax = hv_v
   set hv_worst = "xdut.xshift_en1.xp2 vgs"
 end
-let hv_v = vecmax(abs(v(xdut.xshift_en1.y) - v(xdut.vrail)))
+let hv_v = vecmax(abs(v(xdut.xshift_en1.y) - v(xdut.xshift_en1.p2)))
 if hv_v > hv_vmax
   let hv_vmax = hv_v
   set hv_worst = "xdut.xshift_en1.xp2 vds"
 end
+let hv_v = vecmax(abs(0 - v(xdut.vrail)))
+if hv_v > hv_vmax
+  let hv_vmax = hv_v
+  set hv_worst = "xdut.xshift_en1.xl2 vgs"
+end
+let hv_v = vecmax(abs(v(xdut.xshift_en1.p2) - v(xdut.vrail)))
+if hv_v > hv_vmax
+  let hv_vmax = hv_v
+  set hv_worst = "xdut.xshift_en1.xl2 vds"
+end
+let hv_v = vecmax(abs(v(xdut.xshift_en1.y) - v(xdut.vrail)))
+if hv_v > hv_vmax
+  let hv_vmax = hv_v
+  set hv_worst = "xdut.xshift_en1.xap vgs"
+end
+let hv_v = vecmax(abs(v(xdut.xshift_en1.xa) - v(xdut.vrail)))
+if hv_v > hv_vmax
+  let hv_vmax = hv_v
+  set hv_worst = "xdut.xshift_en1.xap vds"
+end
+let hv_v = vecmax(abs(v(xdut.xshift_en1.y) - 0))
+if hv_v > hv_vmax
+  let hv_vmax = hv_v
+  set hv_worst = "xdut.xshift_en1.xan vgs"
+end
+let hv_v = vecmax(abs(v(xdut.xshift_en1.xa) - 0))
+if hv_v > hv_vmax
+  let hv_vmax = hv_v
+  set hv_worst = "xdut.xshift_en1.xan vds"
+end
 let hv_v = vecmax(abs(v(xdut.xshift_en1.x) - v(xdut.vrail)))
+if hv_v > hv_vmax
+  let hv_vmax = hv_v
+  set hv_worst = "xdut.xshift_en1.xbp vgs"
+end
+let hv_v = vecmax(abs(v(xdut.xshift_en1.xb) - v(xdut.vrail)))
+if hv_v > hv_vmax
+  let hv_vmax = hv_v
+  set hv_worst = "xdut.xshift_en1.xbp vds"
+end
+let hv_v = vecmax(abs(v(xdut.xshift_en1.x) - 0))
+if hv_v > hv_vmax
+  let hv_vmax = hv_v
+  set hv_worst = "xdut.xshift_en1.xbn vgs"
+end
+let hv_v = vecmax(abs(v(xdut.xshift_en1.xb) - 0))
+if hv_v > hv_vmax
+  let hv_vmax = hv_v
+  set hv_worst = "xdut.xshift_en1.xbn vds"
+end
+let hv_v = vecmax(abs(v(xdut.xshift_en1.xa) - v(xdut.vrail)))
 if hv_v > hv_vmax
   let hv_vmax = hv_v
   set hv_worst = "xdut.xshift_en1.xop vgs"
@@ -4192,7 +4822,7 @@ if hv_v > hv_vmax
   let hv_vmax = hv_v
   set hv_worst = "xdut.xshift_en1.xop vds"
 end
-let hv_v = vecmax(abs(v(xdut.xshift_en1.x) - 0))
+let hv_v = vecmax(abs(v(xdut.xshift_en1.xa) - 0))
 if hv_v > hv_vmax
   let hv_vmax = hv_v
   set hv_worst = "xdut.xshift_en1.xon vgs"
@@ -4202,7 +4832,7 @@ if hv_v > hv_vmax
   let hv_vmax = hv_v
   set hv_worst = "xdut.xshift_en1.xon vds"
 end
-let hv_v = vecmax(abs(v(xdut.xshift_en1.y) - v(xdut.vrail)))
+let hv_v = vecmax(abs(v(xdut.xshift_en1.xb) - v(xdut.vrail)))
 if hv_v > hv_vmax
   let hv_vmax = hv_v
   set hv_worst = "xdut.xshift_en1.xobp vgs"
@@ -4212,7 +4842,7 @@ if hv_v > hv_vmax
   let hv_vmax = hv_v
   set hv_worst = "xdut.xshift_en1.xobp vds"
 end
-let hv_v = vecmax(abs(v(xdut.xshift_en1.y) - 0))
+let hv_v = vecmax(abs(v(xdut.xshift_en1.xb) - 0))
 if hv_v > hv_vmax
   let hv_vmax = hv_v
   set hv_worst = "xdut.xshift_en1.xobn vgs"
@@ -4292,27 +4922,87 @@ if hv_v > hv_vmax
   let hv_vmax = hv_v
   set hv_worst = "xdut.xshift_en2.xhold vds"
 end
-let hv_v = vecmax(abs(v(xdut.xshift_en2.y) - v(xdut.vrail)))
+let hv_v = vecmax(abs(v(xdut.xshift_en2.y) - v(xdut.xshift_en2.p1)))
 if hv_v > hv_vmax
   let hv_vmax = hv_v
   set hv_worst = "xdut.xshift_en2.xp1 vgs"
 end
-let hv_v = vecmax(abs(v(xdut.xshift_en2.x) - v(xdut.vrail)))
+let hv_v = vecmax(abs(v(xdut.xshift_en2.x) - v(xdut.xshift_en2.p1)))
 if hv_v > hv_vmax
   let hv_vmax = hv_v
   set hv_worst = "xdut.xshift_en2.xp1 vds"
 end
-let hv_v = vecmax(abs(v(xdut.xshift_en2.x) - v(xdut.vrail)))
+let hv_v = vecmax(abs(0 - v(xdut.vrail)))
+if hv_v > hv_vmax
+  let hv_vmax = hv_v
+  set hv_worst = "xdut.xshift_en2.xl1 vgs"
+end
+let hv_v = vecmax(abs(v(xdut.xshift_en2.p1) - v(xdut.vrail)))
+if hv_v > hv_vmax
+  let hv_vmax = hv_v
+  set hv_worst = "xdut.xshift_en2.xl1 vds"
+end
+let hv_v = vecmax(abs(v(xdut.xshift_en2.x) - v(xdut.xshift_en2.p2)))
 if hv_v > hv_vmax
   let hv_vmax = hv_v
   set hv_worst = "xdut.xshift_en2.xp2 vgs"
 end
-let hv_v = vecmax(abs(v(xdut.xshift_en2.y) - v(xdut.vrail)))
+let hv_v = vecmax(abs(v(xdut.xshift_en2.y) - v(xdut.xshift_en2.p2)))
 if hv_v > hv_vmax
   let hv_vmax = hv_v
   set hv_worst = "xdut.xshift_en2.xp2 vds"
 end
+let hv_v = vecmax(abs(0 - v(xdut.vrail)))
+if hv_v > hv_vmax
+  let hv_vmax = hv_v
+  set hv_worst = "xdut.xshift_en2.xl2 vgs"
+end
+let hv_v = vecmax(abs(v(xdut.xshift_en2.p2) - v(xdut.vrail)))
+if hv_v > hv_vmax
+  let hv_vmax = hv_v
+  set hv_worst = "xdut.xshift_en2.xl2 vds"
+end
+let hv_v = vecmax(abs(v(xdut.xshift_en2.y) - v(xdut.vrail)))
+if hv_v > hv_vmax
+  let hv_vmax = hv_v
+  set hv_worst = "xdut.xshift_en2.xap vgs"
+end
+let hv_v = vecmax(abs(v(xdut.xshift_en2.xa) - v(xdut.vrail)))
+if hv_v > hv_vmax
+  let hv_vmax = hv_v
+  set hv_worst = "xdut.xshift_en2.xap vds"
+end
+let hv_v = vecmax(abs(v(xdut.xshift_en2.y) - 0))
+if hv_v > hv_vmax
+  let hv_vmax = hv_v
+  set hv_worst = "xdut.xshift_en2.xan vgs"
+end
+let hv_v = vecmax(abs(v(xdut.xshift_en2.xa) - 0))
+if hv_v > hv_vmax
+  let hv_vmax = hv_v
+  set hv_worst = "xdut.xshift_en2.xan vds"
+end
 let hv_v = vecmax(abs(v(xdut.xshift_en2.x) - v(xdut.vrail)))
+if hv_v > hv_vmax
+  let hv_vmax = hv_v
+  set hv_worst = "xdut.xshift_en2.xbp vgs"
+end
+let hv_v = vecmax(abs(v(xdut.xshift_en2.xb) - v(xdut.vrail)))
+if hv_v > hv_vmax
+  let hv_vmax = hv_v
+  set hv_worst = "xdut.xshift_en2.xbp vds"
+end
+let hv_v = vecmax(abs(v(xdut.xshift_en2.x) - 0))
+if hv_v > hv_vmax
+  let hv_vmax = hv_v
+  set hv_worst = "xdut.xshift_en2.xbn vgs"
+end
+let hv_v = vecmax(abs(v(xdut.xshift_en2.xb) - 0))
+if hv_v > hv_vmax
+  let hv_vmax = hv_v
+  set hv_worst = "xdut.xshift_en2.xbn vds"
+end
+let hv_v = vecmax(abs(v(xdut.xshift_en2.xa) - v(xdut.vrail)))
 if hv_v > hv_vmax
   let hv_vmax = hv_v
   set hv_worst = "xdut.xshift_en2.xop vgs"
@@ -4322,7 +5012,7 @@ if hv_v > hv_vmax
   let hv_vmax = hv_v
   set hv_worst = "xdut.xshift_en2.xop vds"
 end
-let hv_v = vecmax(abs(v(xdut.xshift_en2.x) - 0))
+let hv_v = vecmax(abs(v(xdut.xshift_en2.xa) - 0))
 if hv_v > hv_vmax
   let hv_vmax = hv_v
   set hv_worst = "xdut.xshift_en2.xon vgs"
@@ -4332,7 +5022,7 @@ if hv_v > hv_vmax
   let hv_vmax = hv_v
   set hv_worst = "xdut.xshift_en2.xon vds"
 end
-let hv_v = vecmax(abs(v(xdut.xshift_en2.y) - v(xdut.vrail)))
+let hv_v = vecmax(abs(v(xdut.xshift_en2.xb) - v(xdut.vrail)))
 if hv_v > hv_vmax
   let hv_vmax = hv_v
   set hv_worst = "xdut.xshift_en2.xobp vgs"
@@ -4342,7 +5032,7 @@ if hv_v > hv_vmax
   let hv_vmax = hv_v
   set hv_worst = "xdut.xshift_en2.xobp vds"
 end
-let hv_v = vecmax(abs(v(xdut.xshift_en2.y) - 0))
+let hv_v = vecmax(abs(v(xdut.xshift_en2.xb) - 0))
 if hv_v > hv_vmax
   let hv_vmax = hv_v
   set hv_worst = "xdut.xshift_en2.xobn vgs"
@@ -4422,27 +5112,87 @@ if hv_v > hv_vmax
   let hv_vmax = hv_v
   set hv_worst = "xdut.xshift_en3.xhold vds"
 end
-let hv_v = vecmax(abs(v(xdut.xshift_en3.y) - v(xdut.vrail)))
+let hv_v = vecmax(abs(v(xdut.xshift_en3.y) - v(xdut.xshift_en3.p1)))
 if hv_v > hv_vmax
   let hv_vmax = hv_v
   set hv_worst = "xdut.xshift_en3.xp1 vgs"
 end
-let hv_v = vecmax(abs(v(xdut.xshift_en3.x) - v(xdut.vrail)))
+let hv_v = vecmax(abs(v(xdut.xshift_en3.x) - v(xdut.xshift_en3.p1)))
 if hv_v > hv_vmax
   let hv_vmax = hv_v
   set hv_worst = "xdut.xshift_en3.xp1 vds"
 end
-let hv_v = vecmax(abs(v(xdut.xshift_en3.x) - v(xdut.vrail)))
+let hv_v = vecmax(abs(0 - v(xdut.vrail)))
+if hv_v > hv_vmax
+  let hv_vmax = hv_v
+  set hv_worst = "xdut.xshift_en3.xl1 vgs"
+end
+let hv_v = vecmax(abs(v(xdut.xshift_en3.p1) - v(xdut.vrail)))
+if hv_v > hv_vmax
+  let hv_vmax = hv_v
+  set hv_worst = "xdut.xshift_en3.xl1 vds"
+end
+let hv_v = vecmax(abs(v(xdut.xshift_en3.x) - v(xdut.xshift_en3.p2)))
 if hv_v > hv_vmax
   let hv_vmax = hv_v
   set hv_worst = "xdut.xshift_en3.xp2 vgs"
 end
-let hv_v = vecmax(abs(v(xdut.xshift_en3.y) - v(xdut.vrail)))
+let hv_v = vecmax(abs(v(xdut.xshift_en3.y) - v(xdut.xshift_en3.p2)))
 if hv_v > hv_vmax
   let hv_vmax = hv_v
   set hv_worst = "xdut.xshift_en3.xp2 vds"
 end
+let hv_v = vecmax(abs(0 - v(xdut.vrail)))
+if hv_v > hv_vmax
+  let hv_vmax = hv_v
+  set hv_worst = "xdut.xshift_en3.xl2 vgs"
+end
+let hv_v = vecmax(abs(v(xdut.xshift_en3.p2) - v(xdut.vrail)))
+if hv_v > hv_vmax
+  let hv_vmax = hv_v
+  set hv_worst = "xdut.xshift_en3.xl2 vds"
+end
+let hv_v = vecmax(abs(v(xdut.xshift_en3.y) - v(xdut.vrail)))
+if hv_v > hv_vmax
+  let hv_vmax = hv_v
+  set hv_worst = "xdut.xshift_en3.xap vgs"
+end
+let hv_v = vecmax(abs(v(xdut.xshift_en3.xa) - v(xdut.vrail)))
+if hv_v > hv_vmax
+  let hv_vmax = hv_v
+  set hv_worst = "xdut.xshift_en3.xap vds"
+end
+let hv_v = vecmax(abs(v(xdut.xshift_en3.y) - 0))
+if hv_v > hv_vmax
+  let hv_vmax = hv_v
+  set hv_worst = "xdut.xshift_en3.xan vgs"
+end
+let hv_v = vecmax(abs(v(xdut.xshift_en3.xa) - 0))
+if hv_v > hv_vmax
+  let hv_vmax = hv_v
+  set hv_worst = "xdut.xshift_en3.xan vds"
+end
 let hv_v = vecmax(abs(v(xdut.xshift_en3.x) - v(xdut.vrail)))
+if hv_v > hv_vmax
+  let hv_vmax = hv_v
+  set hv_worst = "xdut.xshift_en3.xbp vgs"
+end
+let hv_v = vecmax(abs(v(xdut.xshift_en3.xb) - v(xdut.vrail)))
+if hv_v > hv_vmax
+  let hv_vmax = hv_v
+  set hv_worst = "xdut.xshift_en3.xbp vds"
+end
+let hv_v = vecmax(abs(v(xdut.xshift_en3.x) - 0))
+if hv_v > hv_vmax
+  let hv_vmax = hv_v
+  set hv_worst = "xdut.xshift_en3.xbn vgs"
+end
+let hv_v = vecmax(abs(v(xdut.xshift_en3.xb) - 0))
+if hv_v > hv_vmax
+  let hv_vmax = hv_v
+  set hv_worst = "xdut.xshift_en3.xbn vds"
+end
+let hv_v = vecmax(abs(v(xdut.xshift_en3.xa) - v(xdut.vrail)))
 if hv_v > hv_vmax
   let hv_vmax = hv_v
   set hv_worst = "xdut.xshift_en3.xop vgs"
@@ -4452,7 +5202,7 @@ if hv_v > hv_vmax
   let hv_vmax = hv_v
   set hv_worst = "xdut.xshift_en3.xop vds"
 end
-let hv_v = vecmax(abs(v(xdut.xshift_en3.x) - 0))
+let hv_v = vecmax(abs(v(xdut.xshift_en3.xa) - 0))
 if hv_v > hv_vmax
   let hv_vmax = hv_v
   set hv_worst = "xdut.xshift_en3.xon vgs"
@@ -4462,7 +5212,7 @@ if hv_v > hv_vmax
   let hv_vmax = hv_v
   set hv_worst = "xdut.xshift_en3.xon vds"
 end
-let hv_v = vecmax(abs(v(xdut.xshift_en3.y) - v(xdut.vrail)))
+let hv_v = vecmax(abs(v(xdut.xshift_en3.xb) - v(xdut.vrail)))
 if hv_v > hv_vmax
   let hv_vmax = hv_v
   set hv_worst = "xdut.xshift_en3.xobp vgs"
@@ -4472,7 +5222,7 @@ if hv_v > hv_vmax
   let hv_vmax = hv_v
   set hv_worst = "xdut.xshift_en3.xobp vds"
 end
-let hv_v = vecmax(abs(v(xdut.xshift_en3.y) - 0))
+let hv_v = vecmax(abs(v(xdut.xshift_en3.xb) - 0))
 if hv_v > hv_vmax
   let hv_vmax = hv_v
   set hv_worst = "xdut.xshift_en3.xobn vgs"
