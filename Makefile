@@ -3,7 +3,7 @@ SIGNOFF_CONFIG := signoff/segref.toml
 CORE_CONFIG := signoff/segref_core.toml
 PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-GENERATED := cells/rstring.spice cells/tgtree.spice cells/bgr_core.spice benches/include/hv_devices.ctl
+GENERATED := cells/rstring.spice cells/tgtree.spice cells/bgr_core.spice benches/include/hv_devices.ctl benches/include/hvrail_devices.ctl benches/include/segref_fixed_logic.spice
 
 .PHONY: all setpoint test unit generated check-generated signoff layout layout-png clean
 
@@ -43,13 +43,14 @@ layout-png: layout
 generated:
 	tclsh gen/netlists.tcl
 	tclsh gen/hv_devices.tcl
+	tclsh gen/fixed_logic.tcl
 
 # The committed netlists must equal what the generators type out now.
 check-generated:
 	rm -rf build/generated && mkdir -p build/generated/benches
 	cp -r gen cells top build/generated/
 	cp -r benches/include build/generated/benches/
-	cd build/generated && tclsh gen/netlists.tcl && tclsh gen/hv_devices.tcl >/dev/null
+	cd build/generated && tclsh gen/netlists.tcl && tclsh gen/hv_devices.tcl >/dev/null && tclsh gen/fixed_logic.tcl
 	for file in $(GENERATED); do cmp -s $$file build/generated/$$file || { echo "$$file differs from its generator's output"; exit 1; }; done
 	@echo "generated netlists match their generators"
 

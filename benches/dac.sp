@@ -1,5 +1,5 @@
 * DAC transfer: 64-code DC sweep, VOUT against (64 + code)/128 of V_REF
-.include top/segref.spice
+.include benches/include/segref_fixed_logic.spice
 
 * SUPPLIES
 vsupply vdd 0 {vdd}
@@ -39,10 +39,8 @@ ctester tester 0 100p
 set num_threads=1
 
 * SWEEP
-* The first point is taken as the chip powers up, by a pseudo-transient with a 100 us
-* supply ramp (see the noise bench).
-optran 0 0 0 0.5u 300u 100u
-save vout xdut.vref xdut.vrail vref_dc
+* Newton at code 0, then each code from the one before.
+save vout xdut.vref xdut.vrail vref_dc word
 dc vword 0.25 63.25 1
 
 * STATE
@@ -52,8 +50,10 @@ let ideal = (64 + code) * lsb
 let dc_error_lsb = vecmax(abs(v(vout) - ideal) / lsb)
 let vref_state_pct = vecmax(abs(v(xdut.vref) - v(vref_dc)) / v(vref_dc)) * 100
 let rail_v = v(xdut.vrail)[63]
+* The rail's design value is seventeen divider units over six, times V_REF.
+let rail_state_mv = 1000 * vecmax(abs(v(xdut.vrail) - 17 / 6 * v(xdut.vref)))
 let points = length(code)
-print points rail_v dc_error_lsb vref_state_pct
+print points rail_v dc_error_lsb vref_state_pct rail_state_mv
 
 * TRANSFER FILE
 let vref = v(xdut.vref)

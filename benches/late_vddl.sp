@@ -54,7 +54,7 @@ set num_threads=1
 
 * A largest step of 1 us stops on "timestep too small" as HOLD releases; 50 ns carries
 * the run through every release and code edge.
-tran 0.05u 1250u 0 0.05u
+tran 0.5u 1250u 0 0.05u
 
 * CODES
 * Each code is read 140 us after it was set, over eight filter time constants at ss_cold.

@@ -6,16 +6,16 @@
 set num_threads=1
 
 * OPERATING POINT
-* Newton from a cold start has no reliable path into this circuit, so the point is taken
-* the way the chip powers up: a pseudo-transient with a 100 us supply ramp, run to 300 us.
-* The noise analysis repeats it.
-optran 0 0 0 0.5u 300u 100u
+* From the fixture with ideal logic drivers (see the fixture), by Newton or ngspice's
+* fallbacks; the state printed below is held by rows.
 op
 let vref_state_pct = abs(v(xdut.vref) - v(vref_dc)) / v(vref_dc) * 100
 let vout_state_lsb = abs(v(vout) - v(xdut.vref) * (64 + code_word) / 128) / (v(xdut.vref) / 128)
 let rail_v = v(xdut.vrail)
 let vref_v = v(xdut.vref)
-print vref_v rail_v vref_state_pct vout_state_lsb
+* The rail's design value is seventeen divider units over six, times V_REF.
+let rail_state_mv = 1000 * abs(v(xdut.vrail) - 17 / 6 * v(xdut.vref))
+print vref_v rail_v vref_state_pct vout_state_lsb rail_state_mv
 
 * NOISE
 noise v(vout) vsupply dec 20 10 100k

@@ -21,9 +21,9 @@ set num_threads=1
 * The powered-down device beside the running copy defeats Newton, whose failed iterate
 * then spoils the fallbacks. Newton is skipped, and the copy is found by gmin stepping or
 * else by a pseudo-transient with a 100 us supply ramp.
-optran 0 1 0 0.5u 300u 100u
+optran 0 1 0 0.1u 300u 100u
 save vout xdut.vref vref_dc
-tran 0.5u 1100u
+tran 0.5u 1100u 0 0.1u
 
 * ERROR AT THE END OF EACH CODE
 meas tran vout_63 find v(vout) at=500u

@@ -9,9 +9,9 @@ set num_threads=1
 * The powered-down device beside the running copy defeats Newton, whose failed iterate
 * then spoils the fallbacks. Newton is skipped, and the copy is found by gmin stepping or
 * else by a pseudo-transient with a 100 us supply ramp.
-optran 0 1 0 0.5u 300u 100u
+optran 0 1 0 0.1u 300u 100u
 
-tran 0.5u 300u
+tran 0.5u 300u 0 0.1u
 meas tran vout_300 find v(vout) at=300u
 meas tran vref_300 find v(xdut.vref) at=300u
 meas tran vref_dc find v(vref_dc) at=300u

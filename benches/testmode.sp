@@ -24,14 +24,14 @@ aout [code5_d code4_d code3_d code2_d code1_d code0_d en3_d en2_d en1_d en0_d]
 
 .control
 set num_threads=1
-save all @n.xdut.xcore.xmna.nsg13_hv_nmos[ids] @n.xdut.xstart.xmk.nsg13_hv_nmos[ids] @n.xdut.xstart.xmkc.nsg13_hv_nmos[ids]
+save all @n.xdut.xstart.xmk.nsg13_hv_nmos[ids] @n.xdut.xstart.xmkc.nsg13_hv_nmos[ids]
 
 * T = 0 POINT
 * Newton is skipped, because the powered-down device beside the running copy defeats it
 * and its failed iterate spoils the fallbacks. Gmin stepping finds the copy, or else a
 * pseudo-transient with a 100 us supply ramp.
-optran 0 1 0 0.5u 300u 100u
-tran 0.5u 1350u 0 1u
+optran 0 1 0 0.1u 300u 100u
+tran 0.5u 1350u 0 0.1u
 
 * SETTLED NODES AT EN = 0
 * Core nodes are taken in step 0, VOUT at code 63 in the 0000 step after its reading.
@@ -62,10 +62,11 @@ meas tran pin_vbe1 find v(tester) at=1349u
 meas tran node_vbe1 find v(xdut.vbe1) at=1349u
 
 * CORE OVER THE SEQUENCE
-* From test rising to the last reading. Branch A carries the mirror current into Q1.
-* Code changes disturb V_REF as well, so the V_REF deviation is also taken over the
-* three core-channel steps alone.
-let branch = @n.xdut.xcore.xmna.nsg13_hv_nmos[ids]
+* From test rising to the last reading. The branch current is taken as the voltage across
+* R1 (the drawn core's devices are renumbered by extraction, so no device probe); only its
+* ratio to the resting value is used. Code changes disturb V_REF as well, so the V_REF
+* deviation is also taken over the three core-channel steps alone.
+let branch = v(xdut.xcore.nr) - v(xdut.vbe8)
 let kick = @n.xdut.xstart.xmk.nsg13_hv_nmos[ids] + @n.xdut.xstart.xmkc.nsg13_hv_nmos[ids]
 meas tran branch_rest find branch at=249u
 meas tran branch_low min branch from=200u to=1350u

@@ -19,10 +19,16 @@ xn1e s1 holdb VSS VSS sg13_hv_nmos w=4u l=0.6u ng=4      ; as xn1
 xn2 y inb s2 VSS sg13_hv_nmos w=4u l=0.45u ng=4          ; matches xn1
 xn2e s2 holdb VSS VSS sg13_hv_nmos w=4u l=0.6u ng=4      ; matches xn1e
 xhold y HOLD VSS VSS sg13_hv_nmos w=1u l=0.6u            ; overpowers the pull-up of y
-xp1 x y p1 VDD sg13_hv_pmos w=0.3u l=10u                 ; cross-coupled
+xp1 x y p1 VDD sg13_hv_pmos w=0.3u l=2u                  ; cross-coupled, short for little gate coupling
 xl1 p1 VSS VDD VDD sg13_hv_pmos w=0.3u l=10u             ; current limit
-xp2 y x p2 VDD sg13_hv_pmos w=0.3u l=10u                 ; matches xp1
+xp2 y x p2 VDD sg13_hv_pmos w=0.3u l=2u                  ; matches xp1
 xl2 p2 VSS VDD VDD sg13_hv_pmos w=0.3u l=10u             ; matches xl1
+* An input edge turns an input leg off in a fraction of a nanosecond, and its channel
+* charge lands on the latch node it leaves; on the bare node that pushed y 0.47 V
+* below ground and put 3.42 V across xap's gate. 50 fF on each node takes the charge
+* with a dip under 0.1 V, and the flip, about 2 uA into 60 fF, stays under 0.1 us.
+xcx x VSS cap_cmim w=5.8u l=5.8u                         ; 50 fF
+xcy y VSS cap_cmim w=5.8u l=5.8u                         ; matches xcx
 
 * OUTPUT BUFFERS
 * A small first inverter keeps the latch nodes light and the slow latch edges from

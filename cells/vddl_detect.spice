@@ -8,10 +8,10 @@
 * tracks the shifters needs no hysteresis, and a keeper is a snap in DC.
 xmn sense VDDL s1 VSS sg13_hv_nmos w=1u l=0.45u     ; one finger of the shifter's xn1
 xme s1 VDD VSS VSS sg13_hv_nmos w=1u l=0.6u         ; one finger of xn1e, enabled
-xmp1 sense VSS p1 VDD sg13_hv_pmos w=0.3u l=10u     ; four in series, half the shifter's pull-up
+xmp1 sense VSS p1 VDD sg13_hv_pmos w=0.3u l=10u     ; 24 um in series, twice the shifter's pull-up, half its current
 xmp2 p1 VSS p2 VDD sg13_hv_pmos w=0.3u l=10u
-xmp3 p2 VSS p3 VDD sg13_hv_pmos w=0.3u l=10u
-xmp4 p3 VSS VDD VDD sg13_hv_pmos w=0.3u l=10u
+xmp3 p2 VSS p3 VDD sg13_hv_pmos w=0.3u l=2u
+xmp4 p3 VSS VDD VDD sg13_hv_pmos w=0.3u l=2u
 
 * OUTPUT
 * The sense node crosses the first threshold as slowly as VDDL ramps, so the first

@@ -8,7 +8,7 @@ xstart VDD VSS VREF PB PC bgr_startup
 * Both unit-gain loops close here, so a loop bench can open them.
 xrefbuf VDD VSS VREF VRB VRB PB PC refbuf
 xstring VRB VSS T64 T65 T66 T67 T68 T69 T70 T71 T72 T73 T74 T75 T76 T77 T78 T79 T80 T81 T82 T83 T84 T85 T86 T87 T88 T89 T90 T91 T92 T93 T94 T95 T96 T97 T98 T99 T100 T101 T102 T103 T104 T105 T106 T107 T108 T109 T110 T111 T112 T113 T114 T115 T116 T117 T118 T119 T120 T121 T122 T123 T124 T125 T126 T127 rstring
-xtree VRAIL VSS T64 T65 T66 T67 T68 T69 T70 T71 T72 T73 T74 T75 T76 T77 T78 T79 T80 T81 T82 T83 T84 T85 T86 T87 T88 T89 T90 T91 T92 T93 T94 T95 T96 T97 T98 T99 T100 T101 T102 T103 T104 T105 T106 T107 T108 T109 T110 T111 T112 T113 T114 T115 T116 T117 T118 T119 T120 T121 T122 T123 T124 T125 T126 T127 B0 B1 B2 B3 B4 B5 BB0 BB1 BB2 BB3 BB4 BB5 VSEL tgtree
+xtree VDD VSS T64 T65 T66 T67 T68 T69 T70 T71 T72 T73 T74 T75 T76 T77 T78 T79 T80 T81 T82 T83 T84 T85 T86 T87 T88 T89 T90 T91 T92 T93 T94 T95 T96 T97 T98 T99 T100 T101 T102 T103 T104 T105 T106 T107 T108 T109 T110 T111 T112 T113 T114 T115 T116 T117 T118 T119 T120 T121 T122 T123 T124 T125 T126 T127 B0 B1 B2 B3 B4 B5 BB0 BB1 BB2 BB3 BB4 BB5 VSEL tgtree
 xfilter VSEL VFILT VSS noise_filter
 xoutbuf VDD VSS VFILT VOUT VOUT PB PC outbuf
 

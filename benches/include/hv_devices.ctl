@@ -3012,35 +3012,25 @@ if hv_v > hv_vmax
   let hv_vmax = hv_v
   set hv_worst = "xdut.xrail.xmnd vds"
 end
-let hv_v = vecmax(abs(v(xdut.xrail.tb) - v(xdut.xrail.filt)))
+let hv_v = vecmax(abs(v(xdut.pb) - v(vdd)))
 if hv_v > hv_vmax
   let hv_vmax = hv_v
-  set hv_worst = "xdut.xrail.xbyp vgs"
+  set hv_worst = "xdut.xrail.xcp vgs"
 end
-let hv_v = vecmax(abs(v(xdut.vref) - v(xdut.xrail.filt)))
+let hv_v = vecmax(abs(v(xdut.xrail.lk) - v(vdd)))
 if hv_v > hv_vmax
   let hv_vmax = hv_v
-  set hv_worst = "xdut.xrail.xbyp vds"
+  set hv_worst = "xdut.xrail.xcp vds"
 end
-let hv_v = vecmax(abs(v(xdut.xrail.t) - v(xdut.vrail)))
+let hv_v = vecmax(abs(v(xdut.xrail.lk) - v(vdd)))
 if hv_v > hv_vmax
   let hv_vmax = hv_v
-  set hv_worst = "xdut.xrail.xtp vgs"
+  set hv_worst = "xdut.xrail.xoff vgs"
 end
-let hv_v = vecmax(abs(v(xdut.xrail.tb) - v(xdut.vrail)))
+let hv_v = vecmax(abs(v(xdut.xrail.gate) - v(vdd)))
 if hv_v > hv_vmax
   let hv_vmax = hv_v
-  set hv_worst = "xdut.xrail.xtp vds"
-end
-let hv_v = vecmax(abs(v(xdut.xrail.t) - 0))
-if hv_v > hv_vmax
-  let hv_vmax = hv_v
-  set hv_worst = "xdut.xrail.xtn vgs"
-end
-let hv_v = vecmax(abs(v(xdut.xrail.tb) - 0))
-if hv_v > hv_vmax
-  let hv_vmax = hv_v
-  set hv_worst = "xdut.xrail.xtn vds"
+  set hv_worst = "xdut.xrail.xoff vds"
 end
 let hv_v = vecmax(abs(v(xdut.xrail.nb) - 0))
 if hv_v > hv_vmax
