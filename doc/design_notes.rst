@@ -1,8 +1,10 @@
 Design notes
 ============
 
-Failures met while the first cut was built, each with its cause and fix. Figures
-are from schematic runs at tt unless a corner is named.
+Failures met while the circuit was built, each with its cause and fix. Figures are
+from runs at tt unless a corner is named. Runs before the drawn core are on its
+schematic; later ones simulate its extraction. A section that a later change
+superseded says so in its last paragraph.
 
 Core ratio against the kit's V_BE slope
 ---------------------------------------
@@ -35,9 +37,16 @@ Start-up kick in transient
 --------------------------
 
 During the supply ramp the core's kick stopped on "timestep too small" at the
-default gmin of 1 pS. The ramp fixture sets gmin to 0.1 nS, which carries the
-transient through the kick and lowers V_REF by about 0.5 mV at 27 C. The static
-benches keep the default, because the larger gmin broke their operating point.
+default gmin of 1 pS. The ramp fixture set gmin to 0.1 nS, which carried the
+transient through the kick and lowered V_REF by about 0.5 mV at 27 C.
+
+Superseded: the kick pulled PB to 0 V through a bare switch, and the core snapped
+on from zero current within a microsecond. Each kick (xmk into PB, xmkc into PC) is
+now a 1 um by 1 um switch in series with 1.2 MOhm and 1.8 MOhm of rhigh, so it
+draws 0.4 to 0.9 uA however far KX swings, and the mirror copies that into every
+branch. The core then rises smoothly, with no overshoot, at every corner, and the
+ramp fixture carries the default gmin. The trip sits at 0.800 V at tt, 137 mV over
+V_BE, held by the row startup_trip_over_vbe.
 
 Control rail overshoot
 ----------------------
@@ -46,6 +55,10 @@ On a 100 us ramp the rail followed VDD until the core started, and its pass gate
 had then slewed far below VDD. The rail overshot towards 3.3 V at ff_hot before the
 loop caught it. A gate-diode PMOS (xcl) now clamps the pass gate to within a
 threshold of VDD, so it slews little when the loop takes over.
+
+Superseded: the rail no longer follows VDD before the core runs. A core-off lockout
+holds the pass gate at VDD until the core carries current (see "Power-up of the
+control rail" below).
 
 Correct-state reference in transients
 -------------------------------------
@@ -69,6 +82,10 @@ converges at tt and ff_hot. After the series resistors went into the test mux, t
 testmode bench lost it at tt as well; a nodeset on the copy's V_REF, PB, PC and V_BE
 nodes brought it back, but does not help at ss_cold. The transient rows at ss_cold
 stand in the pending list.
+
+Superseded: with the bounded kick and the control-rail lockout, the t = 0 point
+comes from gmin stepping at every corner (``optran 0 1 0 0.1u 300u 100u`` as the
+fallback), and the copy needs no nodeset.
 
 Operating point at ss
 ---------------------
@@ -95,6 +112,8 @@ mismatch benches need only V_REF, so they simulate the core with its start-up, t
 reference buffer and the string, which load V_REF, PB and PC in DC, and Newton
 converges there at every corner.
 
+Superseded: see "Operating point of the DC benches" below.
+
 Start-up stall in the npn13G2
 -----------------------------
 
@@ -111,6 +130,9 @@ ss_cold the operating point beside the powered-down device still fails, and a ru
 with ``uic`` from an all-zero state still stops at 49 us in Q1, so the transient rows
 at ss_cold stay unmet.
 
+Superseded: the bounded kick and the 0.1 us largest step carry every transient
+bench through the start-up at ss_cold (see below).
+
 DAC sweep
 ---------
 
@@ -125,6 +147,10 @@ in Q1 at a code change, so the bench steps at 1 us. Counting down from a
 pseudo-transient operating point at code 63 stopped the same way at ss_cold (850 us)
 and tt (550 us).
 
+Superseded: the dac bench is the 64-code DC sweep that the specification names,
+from the operating point of the DC fixture (see "Operating point of the DC
+benches"); it runs in about 15 s and has no settling error.
+
 Tester capacitor on a core node
 -------------------------------
 
@@ -138,6 +164,9 @@ core keeps running. The same uic run then took 305 s, and the pin read within
 0.23 mV of its node. In CI the testmode bench at ss_cold has no operating point (see
 above); at tt the pin reads within 0.055 mV of its node.
 
+Superseded: the test sequence now brings the pin near each core node before its
+channel opens (see "Test sequence from VOUT" below).
+
 vddl_detect shoot-through
 -------------------------
 
@@ -145,3 +174,100 @@ The sense node crosses the inverter's threshold as slowly as VDDL ramps, and the
 first inverter's shoot-through pulled the control rail down during power-up. The
 first inverter is starved (0.3 um by 10 um devices), which keeps the shoot-through
 under 1 uA.
+
+Power-up of the control rail
+----------------------------
+
+Whole-circuit transients stopped on "timestep too small" near VDD = 1.2 V at tt.
+While the core was off, the pass device sat as a diode through 40 MOhm, and the
+rail followed VDD a threshold down, at 0.4 to 0.6 V. All ten level-shifter latches
+and the detector then resolved together on a rail of a few hundred millivolts while
+the core started beside them. Three changes fixed it:
+
+- A core-off lockout (xcp, xrl, xoff): until the core carries current, xoff holds
+  the pass gate at VDD, so the rail stays at 0 V. Once the core runs, a 1 uA copy of
+  its branch pulls LK up over 20 MOhm and xoff lets go. The rail then rises at the
+  error amplifier's slew, about 0.05 V/us, with HOLD already set by VDDL.
+- The tree's PMOS wells are back on VDD. With them on the rail, the string fed the
+  rail through the forward-biased drain junctions and held it at 0.47 V with the
+  lockout on.
+- The rail's reference filter is 10 MOhm and 2 pF (tau 20 us) with nothing across
+  it. A 40 MOhm and 20 pF filter with a bypass timed from the rail put 20 pF on
+  V_REF during the start-up and held V_REF near zero until VDD reached 1.9 V, and
+  the timer itself could deadlock the start-up.
+
+The startup bench then runs at tt, ss_cold and ff_hot (0.033 %, 0.043 %, 0.058 %).
+
+Largest time step in whole-circuit transients
+---------------------------------------------
+
+With the rail fixed, the startup bench still stopped at ff_hot (62 us) and ss_cold
+(142 us) with a largest step of 0.5 us, each time with "trouble with" a Q1 unit,
+while the rail rose. A run of the same deck sampled at 0.1 us shows every node
+moving smoothly there (the rail at 0.13 V/us, nothing else faster), and the core
+settled. The same stop came with HBT self-heating off, with trapezoidal
+integration, and with reltol at its default, so it is not a thermal runaway or a
+tolerance setting: Newton fails from a smooth trajectory when the step is long.
+Every whole-circuit transient now runs with a largest step of 0.1 us, which the
+startup, idle, setpoint and testmode benches pass at every corner. This adds
+accuracy and hides nothing, but it costs run time: the startup bench takes about
+3 minutes. The late-VDDL bench needs 50 ns (see below).
+
+Operating point of the DC benches
+---------------------------------
+
+After the rail change, ngspice's pseudo-transient (``optran 0 0 0 0.1u 300u
+100u``, and at 0.5u) no longer found the noise bench's point at any corner: it
+reported NaN in the npn13G2 temperature limiting and stalled. Plain Newton, gmin
+stepping and source stepping fail too. A nodeset of every node from the end of a
+300 us power-up transient did not converge either, in 2000 Newton iterations at tt,
+without the reference copy, or with rshunt at 1 GOhm. Newton does converge once
+the ten level-shifter latches and vddl_detect are out of the circuit: the noise,
+psrr and dac benches now use a fixture in which each shifter is an ideal driver
+that puts OUT at the rail and OUTB at VSS (or the other way round) from its input,
+as the shifter's output stage does (``benches/include/segref_fixed_logic.spice``,
+typed out by ``gen/fixed_logic.tcl``). Everything else is the whole circuit,
+control rail included, so the rail's supply rejection and noise still reach the
+tree's gates. The shifters and the detector are judged by the transient benches,
+which keep them. Each DC bench prints V_REF, VOUT and the rail, and rows hold all
+three. Noise at tt is 33.0 uVrms in 28 s, psrr 79.9 dB, and the 64-code DC sweep
+takes 13 s (INL 0.0034 LSB).
+
+Level-shifter charge injection
+------------------------------
+
+In the testmode bench the device-voltage row missed at 3.52 V across xap's gate in
+an EN shifter. An input edge (1 ns from the sequencer's bridge) turns an input leg
+off in a fraction of a nanosecond, and its channel charge lands on the latch node it
+leaves: y fell to 0.57 V below ground, clamped by its drain junction, while xap's
+source sat on the 2.95 V rail. Shortening the cross-coupled PMOS from 10 um to 2 um
+(the 10 um current limit stays) brought it to 3.42 V. A 50 fF MIM capacitor on each
+latch node takes the charge with a dip under 0.1 V: the testmode bench now reads
+3.04 V at tt and 3.03 V at ss_cold, and the flip takes 66 ns at tt and 60 ns at
+ss_cold with VDD 3.6 V (limit 1000 ns). vddl_detect's copy of the pull-up was
+shortened to match (24 um in series, twice the shifter's 12 um).
+
+V_REF kick at code changes
+--------------------------
+
+In the test sequence V_REF sagged by 82 to 84 mV, not at a channel step but at
+code changes: every tree gate moves at once, and the charge reaches V_REF through
+the reference buffer's input pair. V_REF is the core's output leg, about 33 kOhm
+to ground. Ten picofarads of MIM at the buffer's input (xcin0, xcin1) hold it: the
+largest sag over the sequence is now 8.7 mV at tt and 7.5 mV at ss_cold (row
+testmode_vref_sag, at most 25 mV). The core starts with the capacitor in place,
+since the kick does not depend on V_REF's slope.
+
+Test sequence from VOUT
+-----------------------
+
+The tester capacitor starts discharged, and at the VBE1 step it pulled about 9 uA
+out of Q1's node, over a third of the branch current, where the core's loop has no
+solution; V_REF fell to 0.90 V at tt. The step table now brings the pin near each
+core node before its channel opens, from VOUT: VREF after VOUT at code 63, VBE8
+after VOUT at code 0, VBE1 after VBE8, with a blank step between channels so EN
+never moves from one channel to the next. The smallest branch current over the
+sequence is now 95.7 % of its resting value at tt and 95.0 % at ss_cold (row
+testmode_branch_current, at least 80 %), and the kick does not fire (under 0.1 nA).
+The branch current is read as the voltage across R1, because the drawn core's
+devices are renumbered by extraction.
