@@ -5,7 +5,7 @@ PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 GENERATED := cells/rstring.spice cells/tgtree.spice cells/bgr_core.spice benches/include/hv_devices.ctl benches/include/hvrail_devices.ctl benches/include/segref_fixed_logic.spice
 
-.PHONY: all setpoint test unit generated check-generated signoff layout layout-png clean
+.PHONY: all setpoint test unit generated check-generated signoff layout layout-png crossings clean
 
 all: build/segref_ctrl.vvp
 
@@ -38,6 +38,12 @@ layout:
 
 layout-png: layout
 	klayout -zz -r layout/png.py -rd input=build/layout/bgr_core.gds -rd layers=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp -rd output=layout/bgr_core.png -rd width=660 -rd height=1000
+
+# CROSSINGS
+# Each block's shortest bench at the crossings of the specification's ranges, outside CI;
+# doc/crossings.rst records the results.
+crossings: all layout
+	tclsh crossings/run.tcl -jobs $(or $(JOBS),2)
 
 # GENERATED NETLISTS
 generated:

@@ -35,6 +35,11 @@ vsense sense 0 0
 vpb_trip pb_trip 0 2.4
 vpc_trip pc_trip 0 2.1
 
+* SOLVER
+* KLU: with the extracted core and Sparse, the point took minutes of gmin stepping with
+* fast NMOS at -40 C and was not found at ss_cold; KLU finds both in seconds.
+.option klu
+
 .control
 set num_threads=1
 op

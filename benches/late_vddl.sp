@@ -52,8 +52,10 @@ ctester tester 0 100p
 .control
 set num_threads=1
 
-* A largest step of 1 us stops on "timestep too small" as HOLD releases; 50 ns carries
-* the run through every release and code edge.
+* With second-order Gear the run stops on "timestep too small" as HOLD releases, at a
+* largest step of 1 us, 0.1 us and 50 ns alike, and with KLU too. First order carries
+* it through every release and code edge at 50 ns (see the design notes).
+option maxord=1
 tran 0.5u 1250u 0 0.05u
 
 * CODES

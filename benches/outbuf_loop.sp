@@ -17,6 +17,11 @@ ctester pin 0 100p
 
 .include benches/include/reference_copy.inc
 
+* STARTING POINT
+* Design values of the running core for Newton to start from. At the crossings the
+* extracted core's point took minutes of gmin stepping, or was not found, without them.
+.nodeset v(vref)=1.04 v(vbe1)=0.7 v(pb)={vdd - 0.95}
+
 .control
 set num_threads=1
 

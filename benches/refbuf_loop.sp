@@ -19,6 +19,11 @@ ctree out 0 300f
 
 .include benches/include/reference_copy.inc
 
+* STARTING POINT
+* Design values of the running core for Newton to start from. At the crossings the
+* extracted core's point took minutes of gmin stepping, or was not found, without them.
+.nodeset v(vref)=1.04 v(vbe1)=0.7 v(pb)={vdd - 0.95}
+
 .control
 set num_threads=1
 

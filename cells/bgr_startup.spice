@@ -6,7 +6,7 @@ xmu1 KX VREF u1 VDD sg13_hv_pmos w=1u l=10u             ; four long devices: und
 xmu2 u1 VREF u2 VDD sg13_hv_pmos w=1u l=10u
 xmu3 u2 VREF u3 VDD sg13_hv_pmos w=1u l=10u
 xmu4 u3 VREF VDD VDD sg13_hv_pmos w=1u l=10u
-xms KX VREF VSS VSS sg13_hv_nmos w=2u l=4u              ; trip about 0.15 V over threshold, above every V_BE
+xms KX VREF VSS VSS sg13_hv_nmos w=2u l=6u              ; trip centred in the cold window from V_BE + 50 mV to V_REF - 50 mV
 
 * KICK
 * Each kick is a switch in series with rhigh, so it draws a few microamps however far KX

@@ -1,17 +1,22 @@
+# Runs each block's shortest bench once at the crossings of the specification's ranges
+# (crossings/segref_crossings.toml), outside CI, and writes build/crossings/summary.md
+# with every row as signoff printed it. Run from the project root: make crossings, or
+#   tclsh crossings/run.tcl ?-benches LIST? ?-corners LIST? ?-jobs N?
+
 package require Tcl 8.6
 
 set config crossings/segref_crossings.toml
 set out_root build/crossings
 
 set crossings {sf_cold_high fs_hot_low ff_hot_low ss_cold_high ff_wcs_cold ss_bcs_cold}
-set short_benches {core_loop tc refbuf_loop outbuf_loop resnoise lvlshift_flip hvrail startup}
-set long_benches {dac noise}
+set short_benches {core_loop tc refbuf_loop outbuf_loop resnoise lvlshift_flip hvrail startup noise}
+set long_benches {dac}
 
 # OPTIONS
 
 proc usage {message} {
     puts stderr "run.tcl: $message"
-    puts stderr "usage: tclsh crossings/run.tcl ?-benches LIST? ?-corners LIST? ?-jobs N? ?-schematic? ?-summary?"
+    puts stderr "usage: tclsh crossings/run.tcl ?-benches LIST? ?-corners LIST? ?-jobs N (1 to 4)? ?-schematic? ?-summary?"
     exit 2
 }
 
@@ -51,9 +56,9 @@ foreach bench $benches {
         usage "$bench is not a crossing bench"
     }
 }
-# Two runs at once at most: the machine's cores are shared.
-if {![string is integer -strict $jobs] || $jobs < 1 || $jobs > 2} {
-    usage "-jobs must be 1 or 2"
+# Four runs at once at most: the machine's cores are shared.
+if {![string is integer -strict $jobs] || $jobs < 1 || $jobs > 4} {
+    usage "-jobs must be 1 to 4"
 }
 
 # RUNS

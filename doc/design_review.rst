@@ -2,9 +2,11 @@ Design review
 =============
 
 The plan was read by reviewers who had no part in it. They worked concrete cases
-through it by hand and reported only faults they could show. A second reading of
-the plan added four cases. Each serious case is listed here with the row or run
-that covers it. Rows named without a configuration are in ``signoff/segref.toml``
+through it, computing each from the plan's figures and the kit's data, and reported
+only faults they could show. A second reading of the plan added four cases, and a
+review of the first whole circuit, made by running its benches and cut-down decks,
+added ten more. Each serious case is listed here with the row or run that covers
+it. Rows named without a configuration are in ``signoff/segref.toml``
 or its included limits, and run in CI through ``signoff run``.
 
 .. list-table::

@@ -18,7 +18,7 @@ stepped by a small SystemVerilog sequencer on the tester clock.
    |  VBE1, VBE8                                         v
  bgr_startup (kick PB, PC; sense VREF)                tgtree (6 levels) <-- B/BB[5:0]
                                                          | VSEL
- hvrail (control rail, about 3.05 V)                     v
+ hvrail (control rail, 17/6 of V_REF, 2.95 V)            v
                                                     noise_filter (rhigh, cmim)
                                                          | VFILT
                                                          v
@@ -67,16 +67,22 @@ reasons in `signoff/pending`, which CI prints.
 
 ## Getting started
 
-The project needs ngspice 45 with the kit's OSDI models, Icarus Verilog, Tcl with
-tcltest, make, the IHP SG13G2 kit under `PDK_ROOT` (default `/opt/pdk`) and the
+The project needs ngspice 45 with the kit's OSDI models, Icarus Verilog, Magic and
+KLayout (Magic draws the core from `layout/bgr_core.tcl`, and a KLayout Python step adds
+the EXTBlock layer), Tcl with tcltest, make, the IHP SG13G2 kit under `PDK_ROOT`
+(default `/opt/pdk`) and the
 `signoff` command, which is the project's sign-off. Only a `signoff run` whose last
 line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed
 stands in `signoff/pending`.
 
 ```
 make setpoint    # main job: the setpoint bench at tt, printing V_REF and VOUT for each code
-make test        # the tests: tcltest suite, generated netlists, then signoff run, whole
+make test        # the tests: tcltest suite, generated netlists, the drawn core, then
+                 # signoff run of the whole circuit and of the drawn core
 ```
+
+`make crossings` runs each block's shortest bench at the crossings of the
+specification's ranges, outside CI; `doc/crossings.rst` records the results.
 
 `.ci/run` installs what these use and runs `make test`.
 
@@ -85,13 +91,15 @@ make test        # the tests: tcltest suite, generated netlists, then signoff ru
 | Path | Contents |
 |---|---|
 | `cells/` | one hand-written SPICE subcircuit a leaf block (rstring and tgtree, and the unit rows of bgr_core, are typed out by `gen/netlists.tcl`) |
-| `top/segref.spice` | the top level, with estimated wire loads |
+| `top/segref.spice` | the top level, with estimated wire loads outside the drawn core |
 | `rtl/segref_ctrl.sv` | the test sequencer |
-| `benches/` | plain ngspice decks, one a bench (the device-voltage commands in `benches/include/hv_devices.ctl` are typed out by `gen/hv_devices.tcl`) |
+| `benches/` | plain ngspice decks, one a bench; `benches/include/` holds the fixtures. The device-voltage commands (`hv_devices.ctl`, `hvrail_devices.ctl`) are typed out by `gen/hv_devices.tcl`, and the DC benches' top level with ideal logic drivers (`segref_fixed_logic.spice`) by `gen/fixed_logic.tcl` |
+| `layout/` | `bgr_core.tcl`, the Magic Tcl script that draws the core; `extblock.py`, the KLayout step that adds the EXTBlock layer Magic does not write; `png.py` and `bgr_core.png`, the plot of the drawn core |
 | `scripts/` | measurement code (box-method TC, endpoint-fit INL, run time) |
-| `tests/` | tcltest suite of the measurement code, with its cases |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | the review table and the design notes |
+| `crossings/` | the runner and configuration of the runs at the crossings of the specification's ranges (`make crossings`, outside CI) |
+| `tests/` | tcltest suite of the measurement code with its cases, and the planted faults (`tests/faults/`) |
+| `signoff/` | the two sign-off configurations (whole circuit; drawn core), the locked limits and the pending list |
+| `doc/` | the review table, the design notes and the crossings record |
 
 ## Run time
 
