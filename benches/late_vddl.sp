@@ -77,10 +77,12 @@ let code_error_lsb = max(max(error_a, error_b), max(error_c, error_d))
 let code_errors = (error_a gt 0.5) + (error_b gt 0.5) + (error_c gt 0.5) + (error_d gt 0.5)
 
 * CONTROL RAIL
-* From 150 us, once the core runs, through every VDDL edge and code change.
+* From 200 us, as VDDL begins to arrive, through every VDDL edge and code change. The
+* rail comes up only once the core runs, and at ss_cold it is still rising at 150 us
+* (0.95 V there, 2.79 V at 198 us).
 meas tran rail_settled find v(xdut.vrail) at=440u
-meas tran rail_min_v min v(xdut.vrail) from=150u to=1250u
-meas tran rail_max_v max v(xdut.vrail) from=150u to=1250u
+meas tran rail_min_v min v(xdut.vrail) from=200u to=1250u
+meas tran rail_max_v max v(xdut.vrail) from=200u to=1250u
 let rail_dip_mv = 1000 * (rail_settled - rail_min_v)
 let rail_rise_mv = 1000 * (rail_max_v - rail_settled)
 

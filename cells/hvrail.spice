@@ -72,8 +72,16 @@ xrb5 b4 b5 VSS rhigh w=0.5u l=19u b=1
 xrb6 b5 VSS VSS rhigh w=0.5u l=19u b=1
 
 * RESERVOIR
-xcr1 VRAIL VSS cap_cmim w=60u l=60u                     ; four make 21.6 pF
+* A code change moves up to six code lines and their complements at once, about 1.3 pF
+* each, and the charge comes from here before the pass device follows. With 21.6 pF the
+* rail dipped 270 mV at tt and 380 mV at ff_hot in the late-VDDL bench, under 2.7 V;
+* eight squares halve that.
+xcr1 VRAIL VSS cap_cmim w=60u l=60u                     ; eight make 43 pF
 xcr2 VRAIL VSS cap_cmim w=60u l=60u
 xcr3 VRAIL VSS cap_cmim w=60u l=60u
 xcr4 VRAIL VSS cap_cmim w=60u l=60u
+xcr5 VRAIL VSS cap_cmim w=60u l=60u
+xcr6 VRAIL VSS cap_cmim w=60u l=60u
+xcr7 VRAIL VSS cap_cmim w=60u l=60u
+xcr8 VRAIL VSS cap_cmim w=60u l=60u
 .ends hvrail

@@ -155,3 +155,104 @@ Second reading of the plan
      - A low test clears the sequencer to step 0 asynchronously, as rst_n does.
      - Row ``ctrl_cosim_sequence``. The bench drops test in mid-sequence with and
        without tck edges while it is low.
+
+Review of the first whole circuit
+---------------------------------
+
+Each case was found on the first whole circuit by running its benches and cut-down
+decks. The design notes hold each fix's history and figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - 16
+     - No whole-circuit operating point when cold: at ss_cold (and at sf with VDD
+       3.6 V, VDDL 1.08 V, -40 C) ngspice found none for any whole-circuit deck, so
+       a dozen rows had no figure there.
+     - serious
+     - Transient benches take their t = 0 point by gmin stepping with a
+       pseudo-transient fallback and run with a 0.1 us largest step. The DC benches
+       (noise, psrr, dac) use a top level whose level shifters are ideal drivers,
+       since Newton finds no point with the ten latches in it, and start Newton
+       from design values of V_REF, the setpoint chain and the rail.
+     - Every whole-circuit row at tt, ss_cold and ff_hot in CI; the noise bench at
+       the crossings (``make crossings``, ``doc/crossings.rst``).
+   * - 17
+     - The start-up snapped the core on from zero current, and the ramp fixture's
+       gmin of 0.1 nS hid it, at the cost of 0.5 mV of V_REF and most of the
+       setpoint error.
+     - serious
+     - Each kick is a switch in series with rhigh, a bounded 0.4 to 0.9 uA. No
+       raised gmin anywhere. The sense device is 6 um long, so the trip sits at
+       least 50 mV from V_BE and from V_REF at every corner and crossing.
+     - Rows ``startup``, ``function`` (0.042 LSB at tt, was 0.168),
+       ``startup_trip_over_vbe``, ``startup_trip_under_vref``,
+       ``startup_trip_over_vbe_fast_cold`` and ``startup_trip_under_vref_slow_high``;
+       fault ``startup_sense_length``.
+   * - 18
+     - VDDL arriving after VDD: HOLD released before the input legs could flip the
+       latches, six latches sat half way, and the rail fell from 3.02 V to 2.42 V.
+     - serious
+     - vddl_detect copies one finger of the shifter's input leg against twice the
+       length of its pull-up, so HOLD is released only where every leg wins by two
+       to one. The control rail stays at 0 V until the core runs.
+     - Bench late_vddl (VDD first, VDDL 100 us later, a code change, VDDL down
+       with six code edges and up again): rows ``late_vddl_codes``,
+       ``late_vddl_rail_low``, ``late_vddl_rail_high``,
+       ``device_voltage_late_vddl`` at every corner.
+   * - 19
+     - ngspice's own fallback can report success on a wrong state (VOUT at 0.51 V,
+       the rail at 2.72 V), and the benches that start from an operating point
+       printed nothing that a row held.
+     - serious
+     - Every such bench prints V_REF against the reference copy, VOUT against its
+       code, the rail against 17/6 of V_REF, and a buffer's output against its
+       input.
+     - Rows ``vref_state_*``, ``vout_state_*``, ``rail_state_*``, ``follow_*``,
+       ``dac_dc_error`` and ``control_rail_state``.
+   * - 20
+     - The rail only sourced: level-shifter edges pumped it up about 0.3 V, which
+       put 3.35 V on a latch PMOS, and at VDD = 3.0 V it sat in dropout.
+     - serious
+     - The rail sinks too (a mirror of what the pass copy falls short of 0.5 uA,
+       a hundred times over) and sits at 17/6 of V_REF, 2.95 V. Each latch node
+       carries 50 fF, so an input edge's charge no longer pushes it below ground.
+     - Rows ``control_rail_low``, ``control_rail_high``, ``control_rail_stress``,
+       ``control_rail_state``, ``device_voltage_testmode`` and
+       ``device_voltage_late_vddl``; bench hvrail prints the sink step.
+   * - 21
+     - The discharged tester capacitor pulled over a third of the branch current
+       out of Q1's node at the VBE1 step, where the core's loop has no solution;
+       V_REF fell to 0.90 V at tt.
+     - serious
+     - The step table brings the pin near each core node from VOUT before the
+       channel opens, with a blank step between channels. Ten picofarads at the
+       reference buffer's input hold V_REF against the code-change kick.
+     - Rows ``testmode_branch_current``, ``testmode_vref_sag``,
+       ``testmode_vref_channel`` and ``testmode_kick`` (bench testmode, every
+       corner); ``ctrl_cosim_sequence``.
+   * - 22
+     - The rail's reference was V_REF itself, so a sinking rail would follow a V_REF
+       sag down, and the pull-down PMOS xpd1 had the pass-gate voltage across its
+       gate, up to VDD.
+     - serious
+     - The reference is V_REF through 10 MOhm and 2 pF. xpd1 is gone: a core-off
+       lockout holds the pass gate at VDD, and no device sees more than the rail or
+       VDD less a diode.
+     - Rows ``control_rail_stress``, ``device_voltage_startup``,
+       ``device_voltage_testmode`` and ``late_vddl_rail_low``.
+   * - 23
+     - HOLD had hysteresis, so with VDDL falling the re-assert point lay where
+       shifters were enabled but could not flip, and an input edge there brought back
+       case 18's contention.
+     - serious
+     - vddl_detect has no keeper: its release and re-assert points both track the
+       shifters' leg (0.647 and 0.644 V at tt).
+     - Bench late_vddl: six code edges while VDDL falls through 0.80 to 0.50 V,
+       rows as for case 18.
