@@ -73,10 +73,11 @@ xrb6 b5 VSS VSS rhigh w=0.5u l=19u b=1
 
 * RESERVOIR
 * A code change moves up to six code lines and their complements at once, about 1.3 pF
-* each, and the charge comes from here before the pass device follows. With 21.6 pF the
-* rail dipped 270 mV at tt and 380 mV at ff_hot in the late-VDDL bench, under 2.7 V;
-* eight squares halve that.
-xcr1 VRAIL VSS cap_cmim w=60u l=60u                     ; eight make 43 pF
+* each, and the charge comes from here before the pass device follows. In the late-VDDL
+* bench the rail dipped 380 mV at ff_hot with 21.6 pF and 250 mV with 43 pF, at a code
+* edge with VDDL at the release point of HOLD, where the latches flip slowly; twelve
+* squares keep it over 2.7 V.
+xcr1 VRAIL VSS cap_cmim w=60u l=60u                     ; twelve make 65 pF
 xcr2 VRAIL VSS cap_cmim w=60u l=60u
 xcr3 VRAIL VSS cap_cmim w=60u l=60u
 xcr4 VRAIL VSS cap_cmim w=60u l=60u
@@ -84,4 +85,8 @@ xcr5 VRAIL VSS cap_cmim w=60u l=60u
 xcr6 VRAIL VSS cap_cmim w=60u l=60u
 xcr7 VRAIL VSS cap_cmim w=60u l=60u
 xcr8 VRAIL VSS cap_cmim w=60u l=60u
+xcr9 VRAIL VSS cap_cmim w=60u l=60u
+xcr10 VRAIL VSS cap_cmim w=60u l=60u
+xcr11 VRAIL VSS cap_cmim w=60u l=60u
+xcr12 VRAIL VSS cap_cmim w=60u l=60u
 .ends hvrail
