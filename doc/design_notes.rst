@@ -271,3 +271,79 @@ sequence is now 95.7 % of its resting value at tt and 95.0 % at ss_cold (row
 testmode_branch_current, at least 80 %), and the kick does not fire (under 0.1 nA).
 The branch current is read as the voltage across R1, because the drawn core's
 devices are renumbered by extraction.
+
+Late VDDL and the control rail
+------------------------------
+
+The late-VDDL bench (VDD first, VDDL 200 to 300 us, a code change, VDDL down with six
+code edges between 0.80 and 0.50 V, and up again) stopped on "timestep too small" as
+HOLD released, at tt (254 us) and ss_cold (270 us), and at ff_hot at 725 us, with a
+largest step of 0.1 us and of 50 ns, and with KLU. First-order Gear
+(``option maxord=1`` in the deck) carries it through every release and code edge at
+50 ns, so the bench runs so; it takes about 11 minutes.
+
+Its first runs read the lowest rail from 150 us, while at ss_cold the rail was still
+rising there (0.95 V at 150 us, 2.79 V at 198 us), since the rail waits for the core.
+The rows now read it from 200 us, as VDDL begins to arrive. The real dips come at code
+edges while VDDL falls: every line of a code moves at once and its charge comes from
+the rail's reservoir before the pass device follows. With 21.6 pF the rail fell to
+2.683 V at tt (edge at VDDL 0.68 V) and 2.554 V at ff_hot, under the 2.7 V row; with
+43 pF to 2.783 V (tt), 2.803 V (ss_cold) and 2.687 V (ff_hot, at the edge with VDDL at
+0.50 V, where HOLD releases at that corner and the latches flip slowly). The
+reservoir is now twelve squares, 65 pF. In every run the codes read right after each
+change (at most 0.063 LSB), HOLD released and re-asserted within 6 mV of each other
+(0.647 and 0.644 V at tt), and the largest device voltage was 3.28 V at tt and 3.30 V
+at ss_cold, on an EN shifter's input NMOS as HOLD cuts its leg.
+
+Start-up trip at fast, cold corners
+-----------------------------------
+
+The crossings found the trip 26.9 mV over the highest V_BE at ff_wcs_cold, against at
+least 50 mV (``doc/crossings.rst``). The sense device xms is now 2 by 6 um instead of
+2 by 4 um, which raises every trip by 40 to 60 mV. The trip over V_BE is now 69.6 mV at
+ff_wcs_cold and 76.7 mV at ff_hot moved to -40 C and 3.0 V, and the trip under V_REF
+75.6 mV at ss_cold with VDD 3.6 V, where the pull-up is strongest. Both cases are rows.
+
+Solvers and starting points of the block benches
+------------------------------------------------
+
+With the extracted core, Sparse's pivot order at ff_wcs_cold made 278 thousand fill-ins
+and the core_loop, tc and refbuf_loop points took 5 to 11 minutes of gmin stepping; KLU
+solves them in seconds. But with KLU the core_loop point at ss_cold (with the 6 um
+sense device) and at ss_bcs_cold, and the tc point at ss_bcs_cold, were not found.
+A nodeset of V_REF, VBE1 and PB at design values helped tc at ff_wcs_cold and core_loop
+at ss_bcs_cold, made core_loop at ff_hot slow, and lost tc at ss_bcs_cold. The
+committed benches take what passes at tt, ss_cold and ff_hot: KLU for core_loop, Sparse
+with the nodeset for tc, mismatch, refbuf_loop and outbuf_loop. The crossings record
+the two cases where another variant had to give the figure.
+
+Drawn core
+----------
+
+``layout/bgr_core.tcl`` draws the core in Magic from the kit's device generators and
+the npn13G2 cells of sg13g2_pr.gds. Failures met on the way:
+
+- Gate contacts on one end only; the MOS rows now contact every gate at both ends.
+- NW.b (n-well spacing) between neighbouring wells; wells of devices on one supply are
+  merged into one.
+- Procedures of the script named like Magic commands, which replaced those commands;
+  they were renamed.
+- A collision of two routing tracks, moved apart.
+- The EXTBlock layer, which Magic does not write for rppd, must cover each resistor's
+  poly with the gaps inside the array closed; ``layout/extblock.py`` adds it over the
+  merged poly, grown as the kit's cell grows it.
+
+The drawn core passes DRC with the kit's deck and LVS against its schematic
+(185 by 280 um). In ``signoff run signoff/segref_core.toml`` its extraction gives a
+box TC of 8.98 ppm/C at tt, 16.72 at ss_cold and 16.72 at ff_hot, against 9.11, 16.58
+and 16.84 on the schematic.
+
+Mismatch over 100 samples
+-------------------------
+
+``signoff sim signoff/segref.toml mismatch --corner tt --samples 100 -j 1`` (the
+extracted core with its start-up, the reference buffer and the string, fixed seeds)
+gave a V_REF mean of 1042.60 mV and a sigma of 4.33 mV, from 1032.7 to 1054.7 mV.
+The locked rows take 30 samples (4.47 mV in the run behind the README). An earlier
+run of 100 samples on the core's schematic gave a mean of 1042.32 mV and a sigma of
+5.04 mV.

@@ -55,8 +55,8 @@ or its included limits, and run in CI through ``signoff run``.
        (2.57 V), not on the mirror input side.
      - minor
      - Budget corrected, 0.43 V of margin.
-     - Every whole-circuit row at ss_cold. The runs at the specification's
-       crossings are not made yet and stand in ``signoff/pending``.
+     - Every whole-circuit row at ss_cold, and the runs at the specification's
+       crossings (``make crossings``, recorded in ``doc/crossings.rst``).
    * - 6
      - On channel VOUT the tester's 1 kOhm and 100 pF load outbuf as well. A
        buffer that just meets 55 deg at 100 pF falls to about 37 deg.
@@ -78,10 +78,10 @@ or its included limits, and run in CI through ``signoff run``.
      - serious
      - Full-swing circuits run from a regulated control rail of about 3.05 V. Hv
        NMOS with a full-swing gate use L of 0.6 um or more.
-     - Rows ``device_voltage_startup`` and ``device_voltage_testmode`` (ff_hot),
-       the largest gate-source or drain-source voltage of any hv device in the
-       transient. The test-mode row is missed (3.35 V at ff_hot in CI, as the rail
-       rises after level-shifter edges) and stands in ``signoff/pending``.
+     - Rows ``device_voltage_startup``, ``device_voltage_testmode`` (ff_hot) and
+       ``device_voltage_late_vddl`` (every corner), the largest gate-source or
+       drain-source voltage of any hv device in the transient; ``control_rail_stress``
+       for the rail generator.
    * - 9
      - At VDD = 3.6 V, VDDL = 1.08 V and -40 C the cross-coupled PMOS is up to 1.65
        times stronger than at ss_cold, and a latch sized at ss_cold stays stuck.

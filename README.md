@@ -65,6 +65,30 @@ pseudo-transient point of the noise and psrr benches stalls.
 Rows that are not met, and parts that are not built yet, are listed with their
 reasons in `signoff/pending`, which CI prints.
 
+## Test sequence
+
+Under TEST, segref_ctrl steps on each rising tck edge through the table below and
+wraps from step 11 to step 0. A reset, or TEST going low, returns it to step 0. The
+table differs from the plan's: the tester capacitor holds the pin through each blank
+step, and each core channel opens only onto a pin already near its node, so no core
+node gives more than a small part of its branch current to the pin (see the design
+notes, "Test sequence from VOUT").
+
+| Step | EN[3:0] | Channel | CODE |
+|---|---|---|---|
+| 0 | 0000 | none | 63 |
+| 1 | 1000 | VOUT | 63 |
+| 2 | 0000 | none | 63 |
+| 3 | 0100 | VREF | 63 |
+| 4 | 0000 | none | 42 |
+| 5 | 1000 | VOUT | 42 |
+| 6 | 1000 | VOUT | 21 |
+| 7 | 1000 | VOUT | 0 |
+| 8 | 0000 | none | 0 |
+| 9 | 0010 | VBE8 | 0 |
+| 10 | 0000 | none | 0 |
+| 11 | 0001 | VBE1 | 0 |
+
 ## Getting started
 
 The project needs ngspice 45 with the kit's OSDI models, Icarus Verilog, Magic and
