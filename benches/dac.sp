@@ -36,7 +36,7 @@ ctester tester 0 100p
 * STARTING POINT
 * Design values at code 0, where the sweep starts, as in the static fixture.
 .nodeset v(xdut.vref)=1.04 v(xdut.vrb)=1.04 v(xdut.vsel)=0.52 v(xdut.vfilt)=0.52
-+ v(vout)=0.52 v(xdut.vrail)=2.95 v(xdut.xrail.filt)=1.04
++ v(vout)=0.52 v(xdut.vrail)=2.95 v(xdut.xrail.filt)=1.04 v(vref_dc)=1.04
 
 .include benches/include/reference_copy.inc
 

@@ -11,9 +11,6 @@ set num_threads=1
 * else by a pseudo-transient with a 100 us supply ramp.
 optran 0 1 0 0.1u 300u 100u
 
-* First-order Gear and a 0.1 us largest step: second order stops on "timestep too
-* small" as the control rail rises at some corners (see the design notes).
-option maxord=1
 tran 0.5u 300u 0 0.1u
 meas tran vout_300 find v(vout) at=300u
 meas tran vref_300 find v(xdut.vref) at=300u

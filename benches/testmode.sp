@@ -31,9 +31,6 @@ save all @n.xdut.xstart.xmk.nsg13_hv_nmos[ids] @n.xdut.xstart.xmkc.nsg13_hv_nmos
 * and its failed iterate spoils the fallbacks. Gmin stepping finds the copy, or else a
 * pseudo-transient with a 100 us supply ramp.
 optran 0 1 0 0.1u 300u 100u
-* First-order Gear and a 0.1 us largest step: second order stops on "timestep too
-* small" as the control rail rises at some corners (see the design notes).
-option maxord=1
 tran 0.5u 1350u 0 0.1u
 
 * SETTLED NODES AT EN = 0

@@ -74,19 +74,12 @@ xrb6 b5 VSS VSS rhigh w=0.5u l=19u b=1
 * RESERVOIR
 * A code change moves up to six code lines and their complements at once, about 1.3 pF
 * each, and the charge comes from here before the pass device follows. In the late-VDDL
-* bench the rail dipped 380 mV at ff_hot with 21.6 pF and 250 mV with 43 pF, at a code
-* edge with VDDL at the release point of HOLD, where the latches flip slowly; twelve
-* squares keep it over 2.7 V.
-xcr1 VRAIL VSS cap_cmim w=60u l=60u                     ; twelve make 65 pF
+* bench the rail dips to 2.68 V at tt and 2.55 V at ff_hot at code edges with VDDL near
+* the release point of HOLD, under the 2.7 V row. A larger reservoir halves the dip but
+* slows the rail's rise, and the whole-circuit transients then no longer ran at ss_cold
+* (see the design notes); the row stands unmet.
+xcr1 VRAIL VSS cap_cmim w=60u l=60u                     ; four make 21.6 pF
 xcr2 VRAIL VSS cap_cmim w=60u l=60u
 xcr3 VRAIL VSS cap_cmim w=60u l=60u
 xcr4 VRAIL VSS cap_cmim w=60u l=60u
-xcr5 VRAIL VSS cap_cmim w=60u l=60u
-xcr6 VRAIL VSS cap_cmim w=60u l=60u
-xcr7 VRAIL VSS cap_cmim w=60u l=60u
-xcr8 VRAIL VSS cap_cmim w=60u l=60u
-xcr9 VRAIL VSS cap_cmim w=60u l=60u
-xcr10 VRAIL VSS cap_cmim w=60u l=60u
-xcr11 VRAIL VSS cap_cmim w=60u l=60u
-xcr12 VRAIL VSS cap_cmim w=60u l=60u
 .ends hvrail

@@ -213,6 +213,15 @@ startup, idle, setpoint and testmode benches pass at every corner. This adds
 accuracy and hides nothing, but it costs run time: the startup bench takes about
 3 minutes. The late-VDDL bench needs 50 ns (see below).
 
+Later: with the rail's reservoir at 65 pF (see "Late VDDL and the control rail"),
+the startup bench stopped again at ss_cold with second-order Gear, at 154 us as
+the rail rose, and with first-order Gear it ran on at ss_cold for over 15 minutes
+without finishing, where it had taken about 3 minutes before; the crossings saw the
+same stop at sf_cold_high with 21.6 pF, where first order carried it. The reservoir is
+back at 21.6 pF, and the startup, idle, setpoint and testmode benches keep
+second-order Gear with the 0.1 us largest step, with which they ran at tt, ss_cold and
+ff_hot.
+
 Operating point of the DC benches
 ---------------------------------
 
@@ -289,11 +298,17 @@ edges while VDDL falls: every line of a code moves at once and its charge comes 
 the rail's reservoir before the pass device follows. With 21.6 pF the rail fell to
 2.683 V at tt (edge at VDDL 0.68 V) and 2.554 V at ff_hot, under the 2.7 V row; with
 43 pF to 2.783 V (tt), 2.803 V (ss_cold) and 2.687 V (ff_hot, at the edge with VDDL at
-0.50 V, where HOLD releases at that corner and the latches flip slowly). The
-reservoir is now twelve squares, 65 pF. In every run the codes read right after each
-change (at most 0.063 LSB), HOLD released and re-asserted within 6 mV of each other
-(0.647 and 0.644 V at tt), and the largest device voltage was 3.28 V at tt and 3.30 V
-at ss_cold, on an EN shifter's input NMOS as HOLD cuts its leg.
+0.50 V, where HOLD releases at that corner and the latches flip slowly). Twelve
+squares (65 pF) would hold the rail over 2.7 V by the same scaling, but with 65 pF
+the startup bench no longer ran at ss_cold (see "Largest time step in whole-circuit
+transients"); the other transient benches were not run at ss_cold with 43 pF. The reservoir stays at 21.6 pF, and ``late_vddl_rail_low`` stands unmet
+at tt (2.683 V) and ff_hot (2.554 V), met at ss_cold, with these three attempts
+recorded. A faster rail loop (a larger error-amplifier tail against the 9.6 pF
+Miller capacitor), or output stages that spread a code change's charge over a longer
+time, are the next cures to try. In every run the codes read right after each change
+(at most 0.063 LSB), HOLD released and re-asserted within 6 mV of each other (0.647
+and 0.644 V at tt), and the largest device voltage was 3.27 V at tt and 3.29 V at
+ss_cold, on an EN shifter's input NMOS as HOLD cuts its leg.
 
 Start-up trip at fast, cold corners
 -----------------------------------

@@ -5,9 +5,3 @@
 vsupply_ref vdd_ref 0 {vdd}
 xref_core vdd_ref 0 vref_dc ref_vbe1 ref_vbe8 ref_pb ref_pc bgr_core
 xref_start vdd_ref 0 vref_dc ref_pb ref_pc bgr_startup
-
-* STARTING POINT
-* Design values of the copy's running core. With the 6 um sense device, gmin stepping
-* no longer found the copy's point beside the powered-down device at ss_cold without
-* them.
-.nodeset v(vref_dc)=1.04 v(ref_vbe1)=0.7 v(ref_pb)={vdd - 0.95}

@@ -34,10 +34,10 @@ ctester tester 0 100p
 
 * STARTING POINT
 * Design values of the reference, the setpoint chain and the control rail (17/6 of
-* V_REF), for Newton and gmin stepping to start from; the reference copy carries its own. Without them the point at
+* V_REF), for Newton and gmin stepping to start from. Without them the point at
 * ss_cold took over 5 minutes of gmin stepping.
 .nodeset v(xdut.vref)=1.04 v(xdut.vrb)=1.04 v(xdut.vsel)={1.04 * (64 + code) / 128}
 + v(xdut.vfilt)={1.04 * (64 + code) / 128} v(vout)={1.04 * (64 + code) / 128}
-+ v(xdut.vrail)=2.95 v(xdut.xrail.filt)=1.04
++ v(xdut.vrail)=2.95 v(xdut.xrail.filt)=1.04 v(vref_dc)=1.04
 
 .include benches/include/reference_copy.inc
