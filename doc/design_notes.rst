@@ -349,9 +349,12 @@ the npn13G2 cells of sg13g2_pr.gds. Failures met on the way:
   merged poly, grown as the kit's cell grows it.
 
 The drawn core passes DRC with the kit's deck and LVS against its schematic
-(185 by 280 um). In ``signoff run signoff/segref_core.toml`` its extraction gives a
-box TC of 8.98 ppm/C at tt, 16.72 at ss_cold and 16.72 at ff_hot, against 9.11, 16.58
-and 16.84 on the schematic.
+(185 by 280 um). In the last CI run its extraction gave a box TC of 8.97 ppm/C at tt,
+16.73 at ss_cold and 16.71 at ff_hot (an earlier run on the core's schematic gave
+9.11, 16.58 and 16.84). With the 6 um sense device the core's own tc bench needs gmin
+stepping at each temperature point at tt (686 s for that configuration in CI); a
+nodeset of V_REF, VBE1 and PB at design values brings it to 15 s at each corner with
+the same figures, tried after the CI run and not yet committed.
 
 Mismatch over 100 samples
 -------------------------

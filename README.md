@@ -30,37 +30,50 @@ stepped by a small SystemVerilog sequencer on the tester clock.
 
 ## Results
 
-Every figure is from the schematic with estimated wire loads, from `signoff run
-signoff/segref.toml` (the bench and corner are named). Nothing is drawn or extracted
-yet. The corners are tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, -40 C, worst-case
-passives) and ff_hot (ff, 3.6 V, 125 C, best-case passives).
+Every figure is from the CI run of 2026-12-25 to 26 (`.ci/run` in a clean clone of
+commit a909a16; the commit after it changes only the README and the docs),
+through `signoff run signoff/segref.toml`. The bandgap core is drawn: every
+whole-circuit and block bench simulates its Magic extraction (capacitance only), and
+every other block its schematic with estimated wire loads. signoff words its verdicts
+"on the schematic" either way. The noise, psrr and dac benches use the whole circuit
+with ideal drivers in place of the level shifters and vddl_detect (see
+`doc/design_notes.rst`, "Operating point of the DC benches"). The corners are tt
+(3.3 V, 27 C), ss_cold (ss, 3.0 V, -40 C, worst-case passives) and ff_hot (ff, 3.6 V,
+125 C, best-case passives).
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| Box-method TC of V_REF | at most 60 ppm/C | 9.1 | 16.6 | 16.8 | tc |
-| Sigma of V_REF, 30 samples | at most 8 mV (stretch 5) | 5.75 | | | mismatch |
-| Integrated output noise, 10 Hz to 100 kHz | at most 100 uVrms (stretch 60) | 33.2 | 27.4 | no operating point | noise |
-| PSRR at 1 kHz | at least 46 dB | 81.3 | 79.5 | no operating point | psrr |
-| DAC INL, endpoint fit | at most 0.5 LSB | 0.075 | no operating point | 0.010 | dac |
-| Start-up error at 300 us | at most 0.5 % | 0.113 | no operating point | 0.059 | startup |
-| Supply current | at most 200 uA | 139.3 | | | idle |
-| Setpoint error | at most 0.5 LSB | 0.168 | no operating point | 0.074 | setpoint |
-| Tester pin against its node | at most 1 mV | 0.055 | no operating point | 0.002 | testmode |
-| Tester pin against (64 + CODE)/128 of V_REF | at most 0.5 LSB | 0.171 | no operating point | 0.074 | testmode |
-| Settled V_REF against the reference copy, startup bench | at most 0.5 % | 0.007 | no operating point | 0.001 | startup |
-| Largest hv gate-source or drain-source voltage, start-up | at most 3.3 V at ff_hot | 3.22 | no operating point | 3.18 | startup |
-| Largest hv gate-source or drain-source voltage, test mode | at most 3.3 V at ff_hot | 3.35 | no operating point | 3.35, missed | testmode |
-| refbuf phase margin | at least 45 deg | 75.8 | 76.6 | 71.7 | refbuf_loop |
+| Box-method TC of V_REF | at most 60 ppm/C | 8.97 | 16.72 | 16.71 | tc |
+| Sigma of V_REF, 30 samples | at most 8 mV (stretch 5) | 4.47 | | | mismatch |
+| Integrated output noise, 10 Hz to 100 kHz | at most 100 uVrms (stretch 60) | 33.0 | 27.2 | 41.9 | noise |
+| PSRR at 1 kHz | at least 46 dB | 79.8 | 78.4 | 78.5 | psrr |
+| DAC INL, endpoint fit, 64-code DC sweep | at most 0.5 LSB | 0.0034 | 0.0033 | 0.0061 | dac |
+| Start-up error at 300 us | at most 0.5 % | 0.033 | 0.043 | 0.058 | startup |
+| Supply current | at most 200 uA | 141.1 | | | idle |
+| Setpoint error | at most 0.5 LSB | 0.042 | 0.030 | 0.074 | setpoint |
+| Tester pin against its node | at most 1 mV | 0.0006 | 0.025 | 0.002 | testmode |
+| Tester pin against (64 + CODE)/128 of V_REF | at most 0.5 LSB | 0.042 | 0.043 | 0.074 | testmode |
+| Smallest core branch current over the test sequence | at least 80 % | 95.7 | 95.0 | 96.9 | testmode |
+| Largest V_REF sag over the test sequence | at most 25 mV | 8.6 | 7.5 | 14.6 | testmode |
+| Largest hv device voltage, start-up | at most 3.3 V at ff_hot | 2.95 | 2.95 | 2.97 | startup |
+| Largest hv device voltage, test mode | at most 3.3 V at ff_hot | 3.04 | 3.03 | 3.05 | testmode |
+| Late VDDL: codes after each change | at most 0.5 LSB | 0.039 | 0.029 | 0.063 | late_vddl |
+| Late VDDL: lowest control rail | at least 2.7 V | 2.683, missed | 2.749 | 2.554, missed | late_vddl |
+| Late VDDL: largest hv device voltage | at most 3.3 V | 3.27 | 3.29 | 3.17 | late_vddl |
+| refbuf phase margin | at least 45 deg | 100.9 | 99.2 | 98.4 | refbuf_loop |
 | outbuf phase margin, worst of 10 and 100 pF with and without the tester | at least 45 deg | 64.5 | 65.6 | 61.8 | outbuf_loop |
 | Core loop gain | at most 1 | 0.625 | 0.635 | 0.621 | core_loop |
-| Control rail at VDD = 3.0 V and 3.6 V | 2.7 to 3.3 V | 2.99, 3.06 | 2.99, 3.08 | 2.97, 3.03 | hvrail |
+| Start-up trip over V_BE (and with fast NMOS at -40 C, 3.0 V) | at least 50 mV | 185.5 | 135.2 | 251.5 (76.7) | core_loop |
+| Start-up trip under V_REF (and at 3.6 V) | at least 50 mV | 193.1 | 155.5 (75.6) | 259.2 | core_loop |
+| Control rail at VDD = 3.0 V and 3.6 V | 2.7 to 3.3 V | 2.951, 2.952 | 2.959, 2.960 | 2.933, 2.935 | hvrail |
+| Level-shifter flip | at most 1000 ns | 65.6 | 59.7 | 78.6 | lvlshift_flip |
 
-Figures are from a CI run (`.ci/run` in a clean clone, 2026-12-25) of the circuits and
-benches committed here. A blank cell is a corner the row does not run at. "No
-operating point" means ngspice found none at that corner, as `doc/design_notes.rst`
-describes: at ss_cold the whole circuit's operating point fails in every fallback,
-beside a powered-down device in the transient benches, and at ff_hot the
-pseudo-transient point of the noise and psrr benches stalls.
+Every bench that starts from an operating point holds its state by rows: V_REF within
+0.0001 % of the reference copy, VOUT within 0.08 LSB of its code, and the rail within
+2.6 mV of 17/6 of V_REF in every run above. The drawn core's own configuration,
+`signoff run signoff/segref_core.toml`, passes DRC with the kit's deck, LVS, and its
+TC row on the extraction (8.97, 16.73 and 16.71 ppm/C at tt, ss_cold and ff_hot);
+it ends SIGNOFF PASS.
 
 Rows that are not met, and parts that are not built yet, are listed with their
 reasons in `signoff/pending`, which CI prints.
@@ -129,9 +142,11 @@ specification's ranges, outside CI; `doc/crossings.rst` records the results.
 
 Each bench prints the elapsed time of its one-thread ngspice run (`wall_time_s`),
 which ngspice 45 reports in place of CPU time. In the CI run that made the figures
-above, with eight runs sharing eight cores, the longest whole-circuit runs were the
-dac bench (388 s at tt and at ff_hot) and the testmode bench (299 s at tt). Alone on
-a core with one other run, the dac bench takes 212 s at tt. The dac runs are over
-the 5 minute budget under CI load, which stands in `signoff/pending`. The noise and
-psrr runs at ff_hot stall in their pseudo-transient operating point, and the
-configuration stops them at 5 minutes. The whole `signoff run` took 563 s.
+above, with eight runs sharing eight cores, the longest whole-circuit runs were
+late_vddl (611 to 996 s), testmode (641 to 676 s) and setpoint (435 to 457 s). Their
+transients run with a 0.1 us largest step (50 ns for late_vddl, at first-order Gear),
+which they need to pass the control rail's rise and the release of HOLD (see
+`doc/design_notes.rst`). The DC benches take 13 to 136 s. The whole of `.ci/run` took
+about 42 minutes: 1596 s for the whole circuit's rows, then 686 s for the drawn
+core's, whose tc bench at tt needs gmin stepping at each temperature point (about 11
+minutes).
