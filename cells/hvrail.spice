@@ -9,7 +9,7 @@ xmnd nb nb VSS VSS sg13_hv_nmos w=2u l=10u              ; long diode for the tai
 * disturbance (a code-change kick, a test channel opening) moves the rail less. Nothing
 * bypasses it: a bypass timed from the rail deadlocked the power-up.
 xrf1 VREF f1 VSS rhigh w=0.5u l=169u b=9                ; 5 MOhm unit
-xrf2 f1 FILT VSS rhigh w=0.5u l=169u b=9
+xrf2 f1 FILT VSS rhigh w=0.5u l=169u b=9                ; as xrf1, 10 MOhm in all
 xcf FILT VSS cap_cmim w=36.5u l=36.5u                   ; 2 pF
 
 * CORE-OFF LOCKOUT
@@ -19,7 +19,7 @@ xcf FILT VSS cap_cmim w=36.5u l=36.5u                   ; 2 pF
 * xoff turns off.
 xcp LK PB VDD VDD sg13_hv_pmos w=10.7u l=10u            ; 1 uA, as xmb
 xrl1 LK l1 VSS rhigh w=0.5u l=169u b=19                 ; two 10 MOhm units
-xrl2 l1 VSS VSS rhigh w=0.5u l=169u b=19
+xrl2 l1 VSS VSS rhigh w=0.5u l=169u b=19                ; as xrl1
 xoff gate LK VDD VDD sg13_hv_pmos w=1u l=1u             ; on while LK is low
 
 * ERROR AMPLIFIER
@@ -42,18 +42,18 @@ xcl gate gate VDD VDD sg13_hv_pmos w=0.3u l=10u          ; clamp: the gate never
 * by 35 to 50 uA. The 0.5 uA reference also slews the sink's gate, so it is not made
 * smaller. No device here sees more than the rail or VDD less a diode.
 xss sense gate VDD VDD sg13_hv_pmos w=5u l=1u           ; a quarter of xmp
-xsd sense sense VSS VSS sg13_hv_nmos w=1u l=2u
+xsd sense sense VSS VSS sg13_hv_nmos w=1u l=2u           ; diode of the copy, L for matching with xsm
 xsm k sense VSS VSS sg13_hv_nmos w=1u l=2u              ; takes the copy out of the reference
 xbn pr nb VSS VSS sg13_hv_nmos w=0.5u l=10u             ; 0.25 uA from the rail
-xbp pr pr VRAIL VRAIL sg13_hv_pmos w=2u l=4u
+xbp pr pr VRAIL VRAIL sg13_hv_pmos w=2u l=4u           ; diode turning the 0.25 uA into a rail-side mirror
 xkp k pr VRAIL VRAIL sg13_hv_pmos w=4u l=4u             ; 0.5 uA reference
-xkd k k VSS VSS sg13_hv_nmos w=1u l=1u
+xkd k k VSS VSS sg13_hv_nmos w=1u l=1u                 ; diode that xsink copies a hundred times
 xsink VRAIL k VSS VSS sg13_hv_nmos w=100u l=1u ng=10    ; a hundred times xkd, 35 uA at ss and -40 C
 
 * DIVIDER
 * Eleven units over six put the rail at 2.83 times V_REF, about 2.95 V, so it still
 * regulates at VDD = 3.0 V and stays well under 3.3 V.
-xrd1 VRAIL d1 VSS rhigh w=0.5u l=19u b=1
+xrd1 VRAIL d1 VSS rhigh w=0.5u l=19u b=1               ; divider unit, one rhigh size for the 17 to 6 ratio
 xrd2 d1 d2 VSS rhigh w=0.5u l=19u b=1
 xrd3 d2 d3 VSS rhigh w=0.5u l=19u b=1
 xrd4 d3 d4 VSS rhigh w=0.5u l=19u b=1
@@ -64,7 +64,7 @@ xrd8 d7 d8 VSS rhigh w=0.5u l=19u b=1
 xrd9 d8 d9 VSS rhigh w=0.5u l=19u b=1
 xrd10 d9 d10 VSS rhigh w=0.5u l=19u b=1
 xrd11 d10 fb VSS rhigh w=0.5u l=19u b=1
-xrb1 fb b1 VSS rhigh w=0.5u l=19u b=1
+xrb1 fb b1 VSS rhigh w=0.5u l=19u b=1                   ; as xrd1
 xrb2 b1 b2 VSS rhigh w=0.5u l=19u b=1
 xrb3 b2 b3 VSS rhigh w=0.5u l=19u b=1
 xrb4 b3 b4 VSS rhigh w=0.5u l=19u b=1

@@ -33,7 +33,7 @@ xcy y VSS cap_cmim w=5.8u l=5.8u                         ; matches xcx
 * OUTPUT BUFFERS
 * A small first inverter keeps the latch nodes light and the slow latch edges from
 * drawing crowbar current through the output stage.
-xap xa y VDD VDD sg13_hv_pmos w=1u l=0.45u
+xap xa y VDD VDD sg13_hv_pmos w=1u l=0.45u               ; small: drives only the output stage's two gates
 xan xa y VSS VSS sg13_hv_nmos w=0.5u l=0.6u              ; full-swing gate
 xbp xb x VDD VDD sg13_hv_pmos w=1u l=0.45u               ; as xap
 xbn xb x VSS VSS sg13_hv_nmos w=0.5u l=0.6u              ; as xan

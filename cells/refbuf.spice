@@ -29,5 +29,5 @@ xcc comp OUT cap_cmim w=54u l=54u                                      ; 4.4 pF
 * against that charge, and V_REF recovers through the output leg in a quarter of a
 * microsecond.
 xcin0 INP VSS cap_cmim w=57.7u l=57.7u                  ; two squares make 10 pF, six times the pair's gate
-xcin1 INP VSS cap_cmim w=57.7u l=57.7u
+xcin1 INP VSS cap_cmim w=57.7u l=57.7u                  ; as xcin0
 .ends refbuf

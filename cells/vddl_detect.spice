@@ -22,7 +22,7 @@ xmi1p senseb sense VDD VDD sg13_hv_pmos w=0.3u l=10u ; starved, under 1 uA of sh
 xmi1n senseb sense VSS VSS sg13_hv_nmos w=0.3u l=10u ; starved, full-swing gate
 xmi2p n2 senseb VDD VDD sg13_hv_pmos w=0.3u l=2u     ; small, little shoot-through
 xmi2n n2 senseb VSS VSS sg13_hv_nmos w=0.3u l=2u     ; full-swing gate
-xmi3p n3 n2 VDD VDD sg13_hv_pmos w=0.5u l=0.45u
+xmi3p n3 n2 VDD VDD sg13_hv_pmos w=0.5u l=0.45u      ; drives only the HOLD driver's gates
 xmi3n n3 n2 VSS VSS sg13_hv_nmos w=0.3u l=0.6u       ; full-swing gate
 xmi4p HOLD n3 VDD VDD sg13_hv_pmos w=2u l=0.45u      ; drives ten HOLD inputs, about 0.2 pF
 xmi4n HOLD n3 VSS VSS sg13_hv_nmos w=1u l=0.6u       ; full-swing gate

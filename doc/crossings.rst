@@ -82,8 +82,10 @@ These are the runs of 2026-12-25 on the circuits of this commit, made by ``make 
 with ``-benches "core_loop tc refbuf_loop outbuf_loop"`` and ``-benches dac`` once those
 decks had settled. Each figure is copied from ``build/crossings/summary.md``, which copies
 signoff's row lines. Every row of these runs was met where it gave a figure. The
-hvrail, lvlshift_flip, startup and noise runs were made before the control rail's
-reservoir went from 21.6 pF to 43 pF; the others after.
+hvrail, lvlshift_flip, startup and noise runs had the control rail's 21.6 pF
+reservoir, as committed. The dac runs were made while it was 43 pF for a trial, which
+a DC sweep does not see, and the block benches (core_loop, tc, refbuf_loop,
+outbuf_loop, resnoise) do not contain the rail.
 
 .. list-table::
    :header-rows: 1

@@ -43,8 +43,9 @@ transient through the kick and lowered V_REF by about 0.5 mV at 27 C.
 Superseded: the kick pulled PB to 0 V through a bare switch, and the core snapped
 on from zero current within a microsecond. Each kick (xmk into PB, xmkc into PC) is
 now a 1 um by 1 um switch in series with 1.2 MOhm and 1.8 MOhm of rhigh, so it
-draws 0.4 to 0.9 uA however far KX swings, and the mirror copies that into every
-branch. The core then rises smoothly, with no overshoot, at every corner, and the
+draws a bounded current however far KX swings (1 to 4 uA at most by the resistors;
+0.4 to 0.9 uA at its peak in power-up runs of the previous session), and the mirror
+copies that into every branch. The core then rises smoothly, with no overshoot, at every corner, and the
 ramp fixture carries the default gmin. The trip sits at 0.800 V at tt, 137 mV over
 V_BE, held by the row startup_trip_over_vbe.
 
@@ -240,7 +241,11 @@ control rail included, so the rail's supply rejection and noise still reach the
 tree's gates. The shifters and the detector are judged by the transient benches,
 which keep them. Each DC bench prints V_REF, VOUT and the rail, and rows hold all
 three. Noise at tt is 33.0 uVrms in 28 s, psrr 79.9 dB, and the 64-code DC sweep
-takes 13 s (INL 0.0034 LSB).
+takes 13 s (INL 0.0034 LSB), in ``signoff sim`` runs at tt. At ss_cold Newton and gmin
+stepping took over 5 minutes even so; a nodeset of design values (V_REF, VRB, VSEL,
+VFILT, VOUT, the rail and its filter node, and the reference copy's V_REF) brings the
+point in about a minute at ss_cold (63 s for the noise bench in a ``signoff sim`` run,
+75 s in CI; 27.2 uVrms of noise).
 
 Level-shifter charge injection
 ------------------------------
@@ -289,7 +294,7 @@ code edges between 0.80 and 0.50 V, and up again) stopped on "timestep too small
 HOLD released, at tt (254 us) and ss_cold (270 us), and at ff_hot at 725 us, with a
 largest step of 0.1 us and of 50 ns, and with KLU. First-order Gear
 (``option maxord=1`` in the deck) carries it through every release and code edge at
-50 ns, so the bench runs so; it takes about 11 minutes.
+50 ns, so the bench runs so; it took 611 to 996 s in the CI run.
 
 Its first runs read the lowest rail from 150 us, while at ss_cold the rail was still
 rising there (0.95 V at 150 us, 2.79 V at 198 us), since the rail waits for the core.
@@ -324,8 +329,9 @@ Solvers and starting points of the block benches
 
 With the extracted core, Sparse's pivot order at ff_wcs_cold made 278 thousand fill-ins
 and the core_loop, tc and refbuf_loop points took 5 to 11 minutes of gmin stepping; KLU
-solves them in seconds. But with KLU the core_loop point at ss_cold (with the 6 um
-sense device) and at ss_bcs_cold, and the tc point at ss_bcs_cold, were not found.
+solves them in seconds. But with Sparse and no nodeset the core_loop point at ss_cold
+(with the 6 um sense device) was not found, and with KLU neither the core_loop point
+nor the tc point at ss_bcs_cold.
 A nodeset of V_REF, VBE1 and PB at design values helped tc at ff_wcs_cold and core_loop
 at ss_bcs_cold, made core_loop at ff_hot slow, and lost tc at ss_bcs_cold. The
 committed benches take what passes at tt, ss_cold and ff_hot: KLU for core_loop, Sparse
@@ -362,6 +368,4 @@ Mismatch over 100 samples
 ``signoff sim signoff/segref.toml mismatch --corner tt --samples 100 -j 1`` (the
 extracted core with its start-up, the reference buffer and the string, fixed seeds)
 gave a V_REF mean of 1042.60 mV and a sigma of 4.33 mV, from 1032.7 to 1054.7 mV.
-The locked rows take 30 samples (4.47 mV in the run behind the README). An earlier
-run of 100 samples on the core's schematic gave a mean of 1042.32 mV and a sigma of
-5.04 mV.
+The locked rows take 30 samples (4.47 mV in the CI run behind the README).

@@ -188,7 +188,8 @@ decks. The design notes hold each fix's history and figures.
        gmin of 0.1 nS hid it, at the cost of 0.5 mV of V_REF and most of the
        setpoint error.
      - serious
-     - Each kick is a switch in series with rhigh, a bounded 0.4 to 0.9 uA. No
+     - Each kick is a switch in series with 1.2 or 1.8 MOhm of rhigh, so its
+       current is bounded. No
        raised gmin anywhere. The sense device is 6 um long, so the trip sits at
        least 50 mV from V_BE and from V_REF at every corner and crossing.
      - Rows ``startup``, ``function`` (0.042 LSB at tt, was 0.168),

@@ -31,7 +31,8 @@ stepped by a small SystemVerilog sequencer on the tester clock.
 ## Results
 
 Every figure is from the CI run of 2026-12-25 to 26 (`.ci/run` in a clean clone of
-commit a909a16; the commit after it changes only the README and the docs),
+commit a909a16; the commits after it change only comments in the cells, the README and
+the docs),
 through `signoff run signoff/segref.toml`. The bandgap core is drawn: every
 whole-circuit and block bench simulates its Magic extraction (capacitance only), and
 every other block its schematic with estimated wire loads. signoff words its verdicts
