@@ -10,6 +10,11 @@ vsupply vdd 0 {vdd}
 xcore vdd 0 vref vbe1 vbe8 pb pc bgr_core
 xstart vdd 0 vref pb pc bgr_startup
 
+* STARTING POINT
+* Without design values to start from, Newton needed gmin stepping at every
+* temperature of the extracted core (eleven minutes at tt in CI, 18 s with them).
+.nodeset v(vref)=1.04 v(vbe1)=0.7 v(pb)={vdd - 0.95}
+
 .control
 save vref vbe1 vbe8
 dc temp -40 125 5
