@@ -5,7 +5,7 @@ PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 GENERATED := cells/rstring.spice cells/tgtree.spice cells/bgr_core.spice benches/include/hv_devices.ctl benches/include/hvrail_devices.ctl benches/include/segref_fixed_logic.spice
 
-.PHONY: all setpoint test unit generated check-generated signoff layout layout-png crossings clean
+.PHONY: all setpoint test unit generated check-generated signoff layout layout-png crossings flow clean
 
 all: build/segref_ctrl.vvp
 
@@ -44,6 +44,11 @@ layout-png: layout
 # doc/crossings.rst records the results.
 crossings: all layout
 	tclsh crossings/run.tcl -jobs $(or $(JOBS),2)
+
+# FLOW
+# The stock OpenROAD flow of segref_ctrl, printing its worst slacks and route violations.
+flow:
+	tclsh flow/run.tcl
 
 # GENERATED NETLISTS
 generated:

@@ -1,0 +1,10 @@
+# Port delays count from the built tree's mean arrival, so the SDC is read again
+# before the timing repair that the flow's own CTS step skips.
+set ::clock_tree_built 1
+source $::env(SEGREF_SDC)
+estimate_parasitics -placement
+
+repair_timing_helper
+detailed_placement
+check_placement -verbose
+estimate_parasitics -placement
