@@ -360,7 +360,9 @@ The drawn core passes DRC with the kit's deck and LVS against its schematic
 9.11, 16.58 and 16.84). With the 6 um sense device the core's own tc bench needs gmin
 stepping at each temperature point at tt (686 s for that configuration in CI); a
 nodeset of V_REF, VBE1 and PB at design values brings it to 15 s at each corner with
-the same figures, tried after the CI run and not yet committed.
+the same figures. The bench now carries that nodeset (8.97, 16.73 and 16.71 ppm/C at
+tt, ss_cold and ff_hot in ``signoff run signoff/segref_core.toml`` of this session,
+31 s for the whole configuration).
 
 Mismatch over 100 samples
 -------------------------
@@ -369,3 +371,37 @@ Mismatch over 100 samples
 extracted core with its start-up, the reference buffer and the string, fixed seeds)
 gave a V_REF mean of 1042.60 mV and a sigma of 4.33 mV, from 1032.7 to 1054.7 mV.
 The locked rows take 30 samples (4.47 mV in the CI run behind the README).
+
+Flow of the sequencer
+---------------------
+
+The kit's stock flow took ``segref_ctrl`` through to routing only after three changes:
+
+- The stock power grid stops with PDN-0185 when the core is under about 54 um on a
+  side, because of its TopMetal straps. The die is fixed at 88.32 by 93.24 um around a
+  53.76 by 56.70 um core, with the core's corner on the routing grid. The 72 cells fill
+  31 % of it.
+- The platform's fill list has decap cells, whose Metal1 reaches into the row where
+  routed wires run, and the fill goes in after detailed routing. The flow fills with
+  sg13g2_fill_1 and sg13g2_fill_2 alone.
+- Yosys keeps a Liberty cache under TMPDIR, and KLayout and the report step write under
+  HOME. ``flow/run.tcl`` points TMPDIR, XDG_RUNTIME_DIR and HOME into its run folder,
+  so a run leaves nothing outside it.
+
+The flow's final metrics give only the worst slack over both corners. A separate
+OpenSTA run on the routed design with both corners' Liberty gave setup slacks of 59.17
+(slow) and 59.67 ns (fast), and hold slacks of 0.33 (slow) and 0.14 ns (fast), on the
+100 ns clock.
+
+Sequencer testbenches
+---------------------
+
+The first draft of the self-checking bench left up to four drop cases unreached (for
+example an rst_n drop at step 9 with no tck edge while low). It now runs 10,000 events
+and releases half of the drops before the next rising tck edge, and counts any drop
+case, step or code_in bit that was never reached as a failure.
+
+The reset test judges the outputs only. A flop left out of the reset can still give
+known but wrong outputs, because Icarus takes an unknown case selector to the default
+branch, so the self-checking bench is what catches it (42,586 failures with step left
+out of the reset, tried on a copy of the RTL).

@@ -1,0 +1,2 @@
+puts "failures = 0"
+exit 3
