@@ -5,7 +5,7 @@ PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 GENERATED := cells/rstring.spice cells/tgtree.spice cells/bgr_core.spice benches/include/hv_devices.ctl benches/include/hvrail_devices.ctl benches/include/segref_fixed_logic.spice
 
-.PHONY: all setpoint test unit generated check-generated signoff layout layout-png crossings flow clean
+.PHONY: all setpoint test unit generated check-generated signoff layout layout-png crossings flow model-records datasheet clean
 
 all: build/segref_ctrl.vvp
 
@@ -49,6 +49,25 @@ crossings: all layout
 # The stock OpenROAD flow of segref_ctrl, printing its worst slacks and route violations.
 flow:
 	tclsh flow/run.tcl
+
+# MODEL RECORDS
+# The model bench at each corner, then V_REF of the fitted model against the transistor
+# core in 1 C steps and over the supply; build/model_records/records holds the results.
+MODEL_CORNERS := tt ss_cold ff_hot
+
+model-records: layout
+	rm -rf build/model_records && mkdir -p build/model_records
+	for corner in $(MODEL_CORNERS); do \
+		signoff sim $(SIGNOFF_CONFIG) model --corner $$corner --out build/model_records/$$corner > build/model_records/$$corner.log 2>&1 || true; \
+	done
+	tclsh model/records.tcl build/model_records $(MODEL_CORNERS)
+
+# DATASHEET
+# Tables and plots from a kept signoff run: RUN is the folder that holds signoff/segref
+# and signoff/segref_core of that run, and LABEL names the run.
+RUN ?= build
+datasheet:
+	tclsh gen/datasheet.tcl -run $(RUN)/signoff/segref -core $(RUN)/signoff/segref_core -label "$(LABEL)"
 
 # GENERATED NETLISTS
 generated:

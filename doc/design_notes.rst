@@ -405,3 +405,25 @@ The reset test judges the outputs only. A flop left out of the reset can still g
 known but wrong outputs, because Icarus takes an unknown case selector to the default
 branch, so the self-checking bench is what catches it (42,586 failures with step left
 out of the reset, tried on a copy of the RTL).
+
+Model of the core
+-----------------
+
+The model's parameters come from blocks of the transistors at each corner: each diode
+group swept over current and temperature, one rppd unit and each test channel over
+temperature. The first form tried met the model row at every corner, with the largest
+errors at 125 C (0.13 mV at tt, 0.09 at ss_cold, 0.19 at ff_hot in
+``signoff sim signoff/segref.toml model`` of this session). What had to be learned on
+the way:
+
+- The emission coefficient must follow temperature. The kit's npn card moves it with
+  temperature, and a constant n leaves about 1.5 % of the PTAT voltage at 125 C,
+  roughly 5 mV on V_REF. The fit takes n(T) = N (1 + TN (T - T0)).
+- The fit's residual on Q8 reaches 95 uV at 5 uA and 125 C (20 nA a unit), where the
+  recombination base current grows and the ideal-diode form misses it. At the core's
+  current it is about 10 uV, and it sets most of the error at 125 C.
+- The extracted npn units carry no selft parameter, so the kit's self-heating is on in
+  the extraction, while the schematic turns it off. The diode blocks write their units
+  as the extraction does.
+- OpenVAF reserves the word units, and ngspice took the code and EN parameters on the
+  instance line only once they were marked as instance parameters.
