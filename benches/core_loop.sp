@@ -35,10 +35,12 @@ vsense sense 0 0
 vpb_trip pb_trip 0 2.4
 vpc_trip pc_trip 0 2.1
 
-* SOLVER
-* KLU: with the extracted core and Sparse, the point took minutes of gmin stepping with
-* fast NMOS at -40 C and was not found at ss_cold; KLU finds both in seconds.
-.option klu
+* STARTING POINT
+* Design values of the running core. Without them Sparse took minutes of gmin stepping
+* with fast NMOS at -40 C, and KLU found no point at ss with best-case passives. With
+* them and KLU, Newton found a second, unstable point at ff with worst-case passives
+* (V_REF 0.84 V, loop gain 19), so the bench keeps Sparse.
+.nodeset v(vref)=1.04 v(vbe1)=0.7 v(pb)={vdd - 0.95}
 
 .control
 set num_threads=1

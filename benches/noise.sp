@@ -18,9 +18,17 @@ let rail_state_mv = 1000 * abs(v(xdut.vrail) - 17 / 6 * v(xdut.vref))
 print vref_v rail_v vref_state_pct vout_state_lsb rail_state_mv
 
 * NOISE
-noise v(vout) vsupply dec 20 10 100k
+* A summary at every point puts each device's integrated noise in the plot, for
+* the datasheet's list of contributors.
+noise v(vout) vsupply dec 20 10 100k 1
 let vn_uvrms = noise2.onoise_total * 1e6
 print vn_uvrms
+
+* RECORDS
+print noise2.all > noise_contributors.txt
+set wr_singlescale
+set wr_vecnames
+wrdata noise.dat noise1.onoise_spectrum
 rusage all
 .endc
 .end

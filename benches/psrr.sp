@@ -23,6 +23,9 @@ ac dec 10 100 10k
 meas ac vout_db find vdb(vout) at=1k
 let psrr_db = -vout_db
 print psrr_db
+set wr_singlescale
+set wr_vecnames
+wrdata psrr.dat vdb(vout)
 rusage all
 .endc
 .end

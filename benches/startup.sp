@@ -11,6 +11,9 @@ set num_threads=1
 * else by a pseudo-transient with a 100 us supply ramp.
 optran 0 1 0 0.1u 300u 100u
 
+* First order: with second-order Gear the run stopped on "timestep too small" as the
+* rail rose, with slow NMOS and fast PMOS at -40 C and 3.6 V.
+option maxord=1
 tran 0.5u 300u 0 0.1u
 meas tran vout_300 find v(vout) at=300u
 meas tran vref_300 find v(xdut.vref) at=300u
@@ -19,6 +22,9 @@ let vout_final = vref_dc * 127 / 128
 let error_pct = abs(vout_300 - vout_final) / vout_final * 100
 let vref_settle_pct = abs(vref_300 - vref_dc) / vref_dc * 100
 print error_pct vref_settle_pct
+set wr_singlescale
+set wr_vecnames
+wrdata startup.dat v(vdd) v(xdut.vref) v(vout)
 rusage all
 
 * DEVICE VOLTAGES

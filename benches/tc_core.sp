@@ -12,12 +12,13 @@ xstart vdd 0 vref pb pc bgr_startup
 
 * STARTING POINT
 * Without design values to start from, Newton needed gmin stepping at every
-* temperature of the extracted core (eleven minutes at tt in CI, 18 s with them).
+* temperature of the extracted core (eleven minutes at tt in CI, 18 s with them). The
+* sweep starts hot, where they lie closest, as in the whole circuit's TC bench.
 .nodeset v(vref)=1.04 v(vbe1)=0.7 v(pb)={vdd - 0.95}
 
 .control
 save vref vbe1 vbe8
-dc temp -40 125 5
+dc temp 125 -40 -5
 meas dc vref_v find v(vref) at=27
 let ptat = (vbe1 - vbe8) * 1000
 meas dc ptat_mv find ptat at=27

@@ -117,10 +117,10 @@ outbuf_loop, resnoise) do not contain the rail.
      - met (was 26.9 mV over V_BE, missed, before the sense device went to 6 um)
    * - core_loop
      - ss_bcs_cold
-     - no figure with KLU, the bench's solver: every fallback of the operating point
-       failed. With Sparse and a nodeset of V_REF, VBE1 and PB (a private copy of the
-       deck): loop gain 0.646, trip over V_BE 142.3 mV, trip under V_REF 148.4 mV
-     - not measured with the bench's solver; met with Sparse
+     - loop gain 0.646, trip over V_BE 142.3 mV, trip under V_REF 148.4 mV (2026-12-26,
+       the bench with Sparse and its nodeset). With KLU, its solver until then, every
+       fallback of the operating point failed
+     - met
    * - tc
      - sf_cold_high, fs_hot_low, ff_hot_low, ss_cold_high
      - 8.98, 8.94, 8.87, 9.02 ppm/C
@@ -131,10 +131,10 @@ outbuf_loop, resnoise) do not contain the rail.
      - met
    * - tc
      - ss_bcs_cold
-     - no figure with the bench's nodeset: every fallback failed in one run, and a
-       second stalled in gmin stepping until it was stopped after 24 minutes. KLU
-       failed too. With Sparse and no nodeset (a private copy of the deck): 16.93 ppm/C
-     - not measured with the bench as committed; met without its nodeset
+     - 16.93 ppm/C (2026-12-26, the bench with its sweep from 125 C down). With the
+       sweep from -40 C up, every fallback failed in one run and a second stalled in
+       gmin stepping until it was stopped after 24 minutes
+     - met
    * - refbuf_loop
      - all six
      - phase margin 94.7, 103.5, 103.7, 94.6, 99.9, 89.3 deg; tail cascode margin at
@@ -161,14 +161,15 @@ outbuf_loop, resnoise) do not contain the rail.
    * - startup
      - fs_hot_low, ff_hot_low, ss_cold_high, ff_wcs_cold, ss_bcs_cold
      - error at 300 us 0.055, 0.055, 0.024, 0.029, 0.025 %; largest device voltage
-       2.95, 2.95, 3.26, 2.95, 2.94 V
+       2.95, 2.95, 3.26, 2.95, 2.94 V (2026-12-26, the bench at first-order Gear; the
+       earlier second-order runs gave the same figures)
      - met
    * - startup
      - sf_cold_high
-     - stopped on "timestep too small" at 97 us, as the rail rose. With first-order
-       Gear (a private copy of the deck with ``option maxord=1``): error 0.024 %,
-       device voltage 3.28 V
-     - not measured with the bench as committed; met with first order
+     - error 0.024 %, device voltage 3.26 V (2026-12-26, the bench at first-order
+       Gear). At second order it stopped on "timestep too small" at 97 us, as the rail
+       rose
+     - met
    * - noise
      - all six
      - 28.3, 39.9, 39.6, 28.6, 26.6, 30.4 uVrms; V_REF, VOUT and the rail in their
@@ -194,21 +195,23 @@ ff_hot moved to -40 C and 3.0 V (``startup_trip_over_vbe_fast_cold``, 76.7 mV) a
 trip under V_REF at ss_cold with VDD 3.6 V (``startup_trip_under_vref_slow_high``,
 75.6 mV). The planted fault on the same device was remade against the new line.
 
-The other misses are the simulator's, not the circuit's: a figure exists at each of
-these crossings, from the same circuit with another solver, another starting point or
-another integration order, and those runs were made on private copies of the decks, not
-on the committed benches.
+The other misses were the simulator's, not the circuit's. The benches have since been
+changed so that each gives its figure at every crossing and at the three locked
+corners (runs of 2026-12-26 with ``signoff sim`` of the crossings configuration, the
+changed bench alone at each corner): core_loop uses Sparse with the nodeset, tc sweeps
+from 125 C down, and startup runs at first order. What was learned on the way:
 
 - Operating points of the extracted core. With Sparse, the core_loop, tc and refbuf_loop
   points at ff_wcs_cold took 5 to 11 minutes of gmin stepping (earlier runs), because
   Sparse's pivot order made 278 thousand fill-ins there against 3 thousand at
   ss_bcs_cold. KLU solves them in seconds, but at ss_bcs_cold core_loop finds no point
-  with KLU, and tc none with a nodeset of design values. The committed benches use what
-  passes at tt, ss_cold and ff_hot and at most crossings: KLU for core_loop, Sparse with
-  the nodeset for tc, mismatch, refbuf_loop and outbuf_loop. Two crossing figures
-  (core_loop and tc at ss_bcs_cold) therefore come from the private variants above.
+  with KLU. With the nodeset and KLU, core_loop found a second point at ff_wcs_cold
+  (V_REF 0.84 V, branch currents 5.0 and 3.9 uA, loop gain 19). A loop gain above 1
+  makes it unstable, and its row would fail there. With the nodeset and Sparse every
+  core_loop point was found, in at most 177 s. tc found no point at ss_bcs_cold with
+  the nodeset when its sweep started at -40 C, and found every one when it started at
+  125 C, where the design values lie closest.
 - The startup bench at sf_cold_high stopped on "timestep too small" as the rail rose,
   the failure the design notes describe for second-order Gear; first order carries it.
-  The sign-off benches keep second order, which passes at tt, ss_cold, ff_hot and the
-  other five crossings, and is faster: a startup deck at ss_cold took 281 s with first
-  order (and a 0.5 us largest step) against 190 s with second order and 0.1 us.
+  The startup bench now runs at first order with the 0.1 us largest step: 202 to 502 s
+  at the three corners and the six crossings, four or five runs at once.

@@ -427,3 +427,23 @@ the way:
   as the extraction does.
 - OpenVAF reserves the word units, and ngspice took the code and EN parameters on the
   instance line only once they were marked as instance parameters.
+
+Benches at the crossings
+------------------------
+
+Three runs at the crossings of the specification's ranges gave no figure with the
+benches as they stood (see the crossings record). Each bench was changed so that it
+gives its figure there and at the three locked corners:
+
+- core_loop found no operating point at ss with best-case passives with KLU. With a
+  nodeset of V_REF, VBE1 and PB and KLU, Newton found a second point at ff with
+  worst-case passives, at V_REF 0.84 V with a loop gain of 19. A loop gain above 1
+  makes that point unstable, so the core leaves it, and the loop-gain row would fail
+  on it. The bench now uses Sparse with the nodeset, which found the running point
+  everywhere, in at most 177 s.
+- tc found no point at ss with best-case passives when its sweep began at -40 C. It
+  now sweeps from 125 C down, where the nodeset lies closest, and takes 8 to 31 s a
+  corner. The drawn core's tc bench does the same.
+- startup stopped on "timestep too small" with slow NMOS and fast PMOS at -40 C and
+  3.6 V, as the rail rose. It now runs at first-order Gear, as late_vddl does, with
+  the same figures at the three corners.

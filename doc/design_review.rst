@@ -5,8 +5,8 @@ The plan was read by reviewers who had no part in it. They worked concrete cases
 through it, computing each from the plan's figures and the kit's data, and reported
 only faults they could show. A second reading of the plan added four cases, and a
 review of the first whole circuit, made by running its benches and cut-down decks,
-added ten more. Each serious case is listed here with the row or run that covers
-it. Rows named without a configuration are in ``signoff/segref.toml``
+added ten more, and the last parts five. Each serious case is listed here with the
+row or run that covers it. Rows named without a configuration are in ``signoff/segref.toml``
 or its included limits, and run in CI through ``signoff run``.
 
 .. list-table::
@@ -102,9 +102,11 @@ or its included limits, and run in CI through ``signoff run``.
        shifters.
      - moderate
      - Reset forces step 0 with EN = 0, and EN never moves between two channels.
-     - Row ``ctrl_cosim_jumps`` (the sequencer in co-simulation, across reset).
-       The sequencer's own self-checking bench is not built yet and stands in
-       ``signoff/pending``.
+     - Row ``ctrl_cosim_jumps`` (the sequencer in co-simulation, across reset), and
+       row ``sequencer``, whose self-checking bench watches every change of EN
+       through rst_n and test drops at every step. Its fault
+       ``sequencer_blank_step`` (a blank step lost, so EN moves from VBE8 to VBE1 in
+       one edge) is caught.
 
 Second reading of the plan
 --------------------------
@@ -153,8 +155,9 @@ Second reading of the plan
        program could assign every later reading to the wrong channel.
      - moderate
      - A low test clears the sequencer to step 0 asynchronously, as rst_n does.
-     - Row ``ctrl_cosim_sequence``. The bench drops test in mid-sequence with and
-       without tck edges while it is low.
+     - Rows ``ctrl_cosim_sequence`` and ``sequencer``. Both benches drop test in
+       mid-sequence with and without tck edges while it is low, and the
+       self-checking bench does so at every step.
 
 Review of the first whole circuit
 ---------------------------------
@@ -260,3 +263,55 @@ decks. The design notes hold each fix's history and figures.
        shifters' leg (0.647 and 0.644 V at tt).
      - Bench late_vddl: six code edges while VDDL falls through 0.80 to 0.50 V,
        rows as for case 18.
+
+Model, sequencer and flow
+-------------------------
+
+These cases were found while the model, the sequencer's testbenches and the flow were
+built. Each is a way in which those parts could pass while the design was wrong.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - 24
+     - A model fitted to the V_REF curve that it is compared with follows any slip in
+       the circuit, so its agreement row proves nothing.
+     - serious
+     - The parameters come from block runs of the diode groups, one rppd unit and the
+       channels at the same corner. Unit counts and R2/R1 are the design's numbers.
+     - Row ``model`` (bench model, every corner, extracted core). Its fault
+       ``r2_short_unit`` (R2 drawn and netlisted one unit short, LVS clean) gives an
+       error of about 9 mV at each corner and is caught.
+   * - 25
+     - A constant emission coefficient leaves about 1.5 % of the PTAT voltage at
+       125 C, some 5 mV on V_REF, and the model would miss at the hot corner.
+     - serious
+     - The fit takes n(T) = N (1 + TN (T - T0)) for each diode group.
+     - Row ``model`` at ff_hot (largest error 0.19 mV at 125 C).
+   * - 26
+     - A sequence that loses a blank step moves EN from one core channel to the next
+       in one edge, and the co-simulation can pass it if the drop never lands there.
+     - serious
+     - The self-checking bench has its own step table, watches every change of EN,
+       and counts any step or drop case it never reached as a failure.
+     - Row ``sequencer``; fault ``sequencer_blank_step`` is caught.
+   * - 27
+     - An unknown test input while rst_n is low could open a channel.
+     - moderate
+     - A low rst_n clears the flops, and EN is the flops gated by test, so EN is 0000
+       in reset whatever test is.
+     - Row ``sequencer_reset``: the reset test starts with every input and flop
+       unknown and checks EN through tck edges in reset with test still unknown.
+   * - 28
+     - The stock flow repairs one corner, so hold at the fast corner or setup at the
+       slow one could be negative in the routed block.
+     - moderate
+     - The flow runs CORNERS = slow fast with a 5 % derate and a hold margin, and
+       repairs timing after the clock tree with the constraints read again.
+     - Rows ``flow_setup``, ``flow_hold`` and ``flow_route`` (bench flow).

@@ -42,32 +42,8 @@ with ideal drivers in place of the level shifters and vddl_detect (see
 (3.3 V, 27 C), ss_cold (ss, 3.0 V, -40 C, worst-case passives) and ff_hot (ff, 3.6 V,
 125 C, best-case passives).
 
-| Row | Limit | tt | ss_cold | ff_hot | Bench |
-|---|---|---|---|---|---|
-| Box-method TC of V_REF | at most 60 ppm/C | 8.97 | 16.72 | 16.71 | tc |
-| Sigma of V_REF, 30 samples | at most 8 mV (stretch 5) | 4.47 | | | mismatch |
-| Integrated output noise, 10 Hz to 100 kHz | at most 100 uVrms (stretch 60) | 33.0 | 27.2 | 41.9 | noise |
-| PSRR at 1 kHz | at least 46 dB | 79.8 | 78.4 | 78.5 | psrr |
-| DAC INL, endpoint fit, 64-code DC sweep | at most 0.5 LSB | 0.0034 | 0.0033 | 0.0061 | dac |
-| Start-up error at 300 us | at most 0.5 % | 0.033 | 0.043 | 0.058 | startup |
-| Supply current | at most 200 uA | 141.1 | | | idle |
-| Setpoint error | at most 0.5 LSB | 0.042 | 0.030 | 0.074 | setpoint |
-| Tester pin against its node | at most 1 mV | 0.0006 | 0.025 | 0.002 | testmode |
-| Tester pin against (64 + CODE)/128 of V_REF | at most 0.5 LSB | 0.042 | 0.043 | 0.074 | testmode |
-| Smallest core branch current over the test sequence | at least 80 % | 95.7 | 95.0 | 96.9 | testmode |
-| Largest V_REF sag over the test sequence | at most 25 mV | 8.6 | 7.5 | 14.6 | testmode |
-| Largest hv device voltage, start-up | at most 3.3 V at ff_hot | 2.95 | 2.95 | 2.97 | startup |
-| Largest hv device voltage, test mode | at most 3.3 V at ff_hot | 3.04 | 3.03 | 3.05 | testmode |
-| Late VDDL: codes after each change | at most 0.5 LSB | 0.039 | 0.029 | 0.063 | late_vddl |
-| Late VDDL: lowest control rail | at least 2.7 V | 2.683, missed | 2.749 | 2.554, missed | late_vddl |
-| Late VDDL: largest hv device voltage | at most 3.3 V | 3.27 | 3.29 | 3.17 | late_vddl |
-| refbuf phase margin | at least 45 deg | 100.9 | 99.2 | 98.4 | refbuf_loop |
-| outbuf phase margin, worst of 10 and 100 pF with and without the tester | at least 45 deg | 64.5 | 65.6 | 61.8 | outbuf_loop |
-| Core loop gain | at most 1 | 0.625 | 0.635 | 0.621 | core_loop |
-| Start-up trip over V_BE (and with fast NMOS at -40 C, 3.0 V) | at least 50 mV | 185.5 | 135.2 | 251.5 (76.7) | core_loop |
-| Start-up trip under V_REF (and at 3.6 V) | at least 50 mV | 193.1 | 155.5 (75.6) | 259.2 | core_loop |
-| Control rail at VDD = 3.0 V and 3.6 V | 2.7 to 3.3 V | 2.951, 2.952 | 2.959, 2.960 | 2.933, 2.935 | hvrail |
-| Level-shifter flip | at most 1000 ns | 65.6 | 59.7 | 78.6 | lvlshift_flip |
+<!-- BEGIN RESULTS: typed out by gen/datasheet.tcl -->
+<!-- END RESULTS -->
 
 Every bench that starts from an operating point holds its state by rows: V_REF within
 0.0001 % of the reference copy, VOUT within 0.08 LSB of its code, and the rail within
@@ -79,37 +55,14 @@ it ends SIGNOFF PASS.
 Rows that are not met, and parts that are not built yet, are listed with their
 reasons in `signoff/pending`, which CI prints.
 
-## Test sequence
-
-Under TEST, segref_ctrl steps on each rising tck edge through the table below and
-wraps from step 11 to step 0. A reset, or TEST going low, returns it to step 0. The
-table differs from the plan's: the tester capacitor holds the pin through each blank
-step, and each core channel opens only onto a pin already near its node, so no core
-node gives more than a small part of its branch current to the pin (see the design
-notes, "Test sequence from VOUT").
-
-| Step | EN[3:0] | Channel | CODE |
-|---|---|---|---|
-| 0 | 0000 | none | 63 |
-| 1 | 1000 | VOUT | 63 |
-| 2 | 0000 | none | 63 |
-| 3 | 0100 | VREF | 63 |
-| 4 | 0000 | none | 42 |
-| 5 | 1000 | VOUT | 42 |
-| 6 | 1000 | VOUT | 21 |
-| 7 | 1000 | VOUT | 0 |
-| 8 | 0000 | none | 0 |
-| 9 | 0010 | VBE8 | 0 |
-| 10 | 0000 | none | 0 |
-| 11 | 0001 | VBE1 | 0 |
-
 ## Getting started
 
-The project needs ngspice 45 with the kit's OSDI models, Icarus Verilog, Magic and
-KLayout (Magic draws the core from `layout/bgr_core.tcl`, and a KLayout Python step adds
-the EXTBlock layer), Tcl with tcltest, make, the IHP SG13G2 kit under `PDK_ROOT`
-(default `/opt/pdk`) and the
-`signoff` command, which is the project's sign-off. Only a `signoff run` whose last
+The project needs ngspice 45 with the kit's OSDI models, OpenVAF (the model), Icarus
+Verilog (the sequencer's testbenches), OpenROAD-flow-scripts under `FLOW_HOME` with its
+ihp-sg13g2 platform (the sequencer's flow), Magic and KLayout (Magic draws the core
+from `layout/bgr_core.tcl`, and a KLayout Python step adds the EXTBlock layer), Tcl
+with tcllib and tcltest, make, the IHP SG13G2 kit under `PDK_ROOT` (default
+`/opt/pdk`) and the `signoff` command, which is the project's sign-off. Only a `signoff run` whose last
 line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed
 stands in `signoff/pending`.
 
@@ -121,6 +74,9 @@ make test        # the tests: tcltest suite, generated netlists, the drawn core,
 
 `make crossings` runs each block's shortest bench at the crossings of the
 specification's ranges, outside CI; `doc/crossings.rst` records the results.
+`make flow` runs the sequencer's flow alone. `make datasheet RUN=folder LABEL=text`
+types out the datasheet's tables and plots and the results table below from a kept
+`signoff run` (gnuplot draws the plots).
 
 `.ci/run` installs what these use and runs `make test`.
 
@@ -131,13 +87,15 @@ specification's ranges, outside CI; `doc/crossings.rst` records the results.
 | `cells/` | one hand-written SPICE subcircuit a leaf block (rstring and tgtree, and the unit rows of bgr_core, are typed out by `gen/netlists.tcl`) |
 | `top/segref.spice` | the top level, with estimated wire loads outside the drawn core |
 | `rtl/segref_ctrl.sv` | the test sequencer |
-| `benches/` | plain ngspice decks, one a bench; `benches/include/` holds the fixtures. The device-voltage commands (`hv_devices.ctl`, `hvrail_devices.ctl`) are typed out by `gen/hv_devices.tcl`, and the DC benches' top level with ideal logic drivers (`segref_fixed_logic.spice`) by `gen/fixed_logic.tcl` |
+| `flow/` | the stock OpenROAD flow of the sequencer: its configuration, constraints and hooks, and `run.tcl`, the bench that runs it and reads its slacks and route violations |
+| `model/` | the Verilog-A model (`segref.va`), the block simulations and the fit of its parameters, the `model` bench, and the long records on the model |
+| `benches/` | plain ngspice decks, one a bench, and the sequencer's Icarus testbenches (`segref_ctrl_tb.sv`, `segref_ctrl_reset_tb.sv`) with the command bench that runs them (`sequencer.tcl`); `benches/include/` holds the fixtures. The device-voltage commands (`hv_devices.ctl`, `hvrail_devices.ctl`) are typed out by `gen/hv_devices.tcl`, and the DC benches' top level with ideal logic drivers (`segref_fixed_logic.spice`) by `gen/fixed_logic.tcl` |
 | `layout/` | `bgr_core.tcl`, the Magic Tcl script that draws the core; `extblock.py`, the KLayout step that adds the EXTBlock layer Magic does not write; `png.py` and `bgr_core.png`, the plot of the drawn core |
 | `scripts/` | measurement code (box-method TC, endpoint-fit INL, run time) |
 | `crossings/` | the runner and configuration of the runs at the crossings of the specification's ranges (`make crossings`, outside CI) |
 | `tests/` | tcltest suite of the measurement code with its cases, and the planted faults (`tests/faults/`) |
 | `signoff/` | the two sign-off configurations (whole circuit; drawn core), the locked limits and the pending list |
-| `doc/` | the review table, the design notes and the crossings record |
+| `doc/` | the datasheet with its plots (`doc/plots/`), the review table, the design notes and the crossings record. The datasheet's figure and noise tables, its plots and the README's results table are typed out by `gen/datasheet.tcl` from one run |
 
 ## Run time
 
