@@ -101,8 +101,11 @@ proc number {value} {
         return 0
     }
     set magnitude [expr {abs($value)}]
-    if {$magnitude >= 10} {
+    if {$magnitude >= 100} {
         return [format %.1f $value]
+    }
+    if {$magnitude >= 10} {
+        return [format %.2f $value]
     }
     if {$magnitude >= 0.1} {
         return [format %.3f $value]
@@ -166,9 +169,9 @@ proc table_line {run row values pending config} {
         set found {}
         foreach entry [expr {[dict exists $values $name] ? [dict get $values $name] : {}}] {
             lassign $entry where value unit netlist
-            if {[lindex [split $where " "] 0] eq $corner} {
+            if {[lindex [split $where " ,"] 0] eq $corner} {
                 lappend found $value
-                if {![meets $row $value]} {
+                if {![meets $row $value] && $corner ni $missed} {
                     lappend missed $corner
                 }
             }
@@ -182,12 +185,14 @@ proc table_line {run row values pending config} {
         }
     }
     set key "$config:spec:$name"
-    if {[dict exists $pending $key]} {
+    if {[dict exists $pending $key] && [llength $missed] > 0} {
+        set status "missed at [join $missed {, }], pending"
+    } elseif {[dict exists $pending $key]} {
         set status "pending"
     } elseif {[llength $cells] == 0 || [join $cells ""] eq ""} {
         set status "no figure"
     } elseif {[llength $missed] > 0} {
-        set status "missed at [join [lsort -unique $missed] {, }]"
+        set status "missed at [join $missed {, }]"
     } else {
         set status "met"
     }

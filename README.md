@@ -30,30 +30,55 @@ stepped by a small SystemVerilog sequencer on the tester clock.
 
 ## Results
 
-Every figure is from the CI run of 2026-12-25 to 26 (`.ci/run` in a clean clone of
-commit a909a16; the commits after it change only comments in the cells, the README and
-the docs),
-through `signoff run signoff/segref.toml`. The bandgap core is drawn: every
-whole-circuit and block bench simulates its Magic extraction (capacitance only), and
-every other block its schematic with estimated wire loads. signoff words its verdicts
-"on the schematic" either way. The noise, psrr and dac benches use the whole circuit
-with ideal drivers in place of the level shifters and vddl_detect (see
-`doc/design_notes.rst`, "Operating point of the DC benches"). The corners are tt
-(3.3 V, 27 C), ss_cold (ss, 3.0 V, -40 C, worst-case passives) and ff_hot (ff, 3.6 V,
-125 C, best-case passives).
+Every figure is from the CI run of 2026-12-26 (`.ci/run` in a clean clone of commit
+f12af09), through `signoff run` of both configurations. The datasheet,
+`doc/datasheet.rst`, gives every row at every corner with its source, the largest noise
+contributors, the model's equations and parameters, and the main curves. The bandgap
+core is drawn: every whole-circuit and block bench simulates its Magic extraction
+(capacitance only), and every other block its schematic with estimated wire loads. The
+noise, psrr and dac benches use the whole circuit with ideal drivers in place of the
+level shifters and vddl_detect (see `doc/design_notes.rst`, "Operating point of the DC
+benches"). The corners are tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, -40 C, worst-case
+passives) and ff_hot (ff, 3.6 V, 125 C, best-case passives).
 
 <!-- BEGIN RESULTS: typed out by gen/datasheet.tcl -->
+Figures of the specification from the CI run of commit f12af09, 2026-12-26.
+
+| Row | Limit | tt | ss_cold | ff_hot | Source | Status |
+|---|---|---|---|---|---|---|
+| Box-method TC of V_REF, -40 to 125 C | at most 60 ppm/C | 8.974 | 16.72 | 16.71 | tc, extracted core | met |
+| Sigma of V_REF at 27 C and 3.3 V under mismatch | at most 8 mV | 4.472 |  |  | mismatch, extracted core | met |
+| Integrated output noise, 10 Hz to 100 kHz | at most 100 uVrms | 32.99 | 27.23 | 41.90 | noise, extracted core | met |
+| PSRR at 1 kHz at the output | at least 46 dB | 79.84 | 78.37 | 78.53 | psrr, extracted core | met |
+| DAC INL, endpoint fit, over all 64 codes | at most 0.5 LSB | 0.0034 | 0.0033 | 0.0061 | dac, extracted core | met |
+| Output error 300 us after a 100 us supply ramp begins | at most 0.5 % | 0.033 | 0.044 | 0.058 | startup, extracted core | met |
+| Supply current | at most 200 uA | 141.1 |  |  | idle, extracted core | met |
+| Integrated output noise, stretch | at most 60 uVrms | 32.99 | 27.23 | 41.90 | noise, extracted core | met (stretch) |
+| Sigma of V_REF, stretch | at most 5 mV | 4.472 |  |  | mismatch, extracted core | met (stretch) |
+| Whole-circuit setpoint error, typical | at most 0.5 LSB | 0.042 |  |  | setpoint, extracted core | met |
+| Whole-circuit setpoint error | at most 0.5 LSB | 0.042 | 0.03 | 0.074 | setpoint, extracted core | met |
+| Tester pin against the routed node, four channels and four codes | at most 1 mV | 0.0006 | 0.025 | 0.002 | testmode, extracted core | met |
+| Reference buffer phase margin, string load | at least 45 deg | 100.9 | 99.15 | 98.42 | refbuf_loop, extracted core | met |
+| Output buffer phase margin, 10 and 100 pF, with and without the tester on TPIN | at least 45 deg | 64.47 | 65.60 | 61.79 | outbuf_loop, extracted core | met |
+| Verilog-A model against transistors, V_REF from -40 to 125 C | at most 2 mV | 0.126 | 0.09 | 0.189 | model, model against the extracted core | met |
+| Sequencer self-checking bench failures | at most 0 | 0 |  |  | sequencer, RTL in Icarus | met |
+| Unknown outputs after reset | at most 0 | 0 |  |  | sequencer, RTL in Icarus | met |
+| Worst setup slack, slow and fast | at least 0 ns | 59.17 |  |  | flow, routed in OpenROAD | met |
+| Worst hold slack, slow and fast | at least 0 ns | 0.138 |  |  | flow, routed in OpenROAD | met |
+| Violations after detailed routing | at most 0 | 0 |  |  | flow, routed in OpenROAD | met |
 <!-- END RESULTS -->
 
 Every bench that starts from an operating point holds its state by rows: V_REF within
-0.0001 % of the reference copy, VOUT within 0.08 LSB of its code, and the rail within
-2.6 mV of 17/6 of V_REF in every run above. The drawn core's own configuration,
-`signoff run signoff/segref_core.toml`, passes DRC with the kit's deck, LVS, and its
-TC row on the extraction (8.97, 16.73 and 16.71 ppm/C at tt, ss_cold and ff_hot);
-it ends SIGNOFF PASS.
+0.0001 % of the reference copy, VOUT within 0.075 LSB of its code, and the rail within
+1 mV of 17/6 of V_REF in every run above. The whole circuit's configuration ends
+SIGNOFF OPEN: its one failing row, the lowest control rail in the late-VDDL bench, is
+in `signoff/pending` with its three attempts, and the three planted faults of that
+configuration (a short start-up sense device, R2 one unit short, a lost blank step in
+the sequencer) are caught. The drawn core's own configuration passes DRC with the kit's
+deck, LVS, its TC row on the extraction and its layout fault, and ends SIGNOFF PASS.
 
-Rows that are not met, and parts that are not built yet, are listed with their
-reasons in `signoff/pending`, which CI prints.
+Rows that are not met are listed with their reasons in `signoff/pending`, which CI
+prints.
 
 ## Getting started
 
@@ -102,10 +127,9 @@ types out the datasheet's tables and plots and the results table below from a ke
 Each bench prints the elapsed time of its one-thread ngspice run (`wall_time_s`),
 which ngspice 45 reports in place of CPU time. In the CI run that made the figures
 above, with eight runs sharing eight cores, the longest whole-circuit runs were
-late_vddl (611 to 996 s), testmode (641 to 676 s) and setpoint (435 to 457 s). Their
-transients run with a 0.1 us largest step (50 ns for late_vddl, at first-order Gear),
-which they need to pass the control rail's rise and the release of HOLD (see
-`doc/design_notes.rst`). The DC benches take 13 to 136 s. The whole of `.ci/run` took
-about 42 minutes: 1596 s for the whole circuit's rows, then 686 s for the drawn
-core's, whose tc bench at tt needs gmin stepping at each temperature point (about 11
-minutes).
+late_vddl (625 to 976 s), testmode (586 to 610 s) and setpoint (350 to 389 s). Their
+transients run with a 0.1 us largest step (50 ns for late_vddl), which they need to
+pass the control rail's rise and the release of HOLD (see `doc/design_notes.rst`).
+The model bench takes 31 to 39 s a corner and the flow 55 s. The whole of
+`.ci/run` took 1760 s: 1588 s for the whole circuit's rows and 123 s for its faults,
+then under a minute for the drawn core's configuration.
