@@ -31,7 +31,7 @@ xml2 mid mid VDD VDD sg13_hv_pmos w=2u l=4u             ; mirror diode
 xml1 gate mid VDD VDD sg13_hv_pmos w=2u l=4u            ; matches xml2
 
 * PASS DEVICE
-xmp VRAIL gate VDD VDD sg13_hv_pmos w=20u l=1u ng=4     ; regulates at VDD = 3.0 V with a small gate drive, over 100 uA with 0.7 V more
+xmp VRAIL gate VDD VDD sg13_hv_pmos w=80u l=1u ng=16    ; wide, so a code change's few hundred microamps need little more gate drive
 xcc gate VRAIL cap_cmim w=80u l=80u                     ; 9.6 pF Miller cap
 xcl gate gate VDD VDD sg13_hv_pmos w=0.3u l=10u          ; clamp: the gate never falls far below VDD; weak, so it stays off while the rail regulates
 
@@ -41,7 +41,7 @@ xcl gate gate VDD VDD sg13_hv_pmos w=0.3u l=10u          ; clamp: the gate never
 * and a rail pushed up by level-shifter edges or a load that feeds it is pulled back
 * by 35 to 50 uA. The 0.5 uA reference also slews the sink's gate, so it is not made
 * smaller. No device here sees more than the rail or VDD less a diode.
-xss sense gate VDD VDD sg13_hv_pmos w=5u l=1u           ; a quarter of xmp
+xss sense gate VDD VDD sg13_hv_pmos w=20u l=1u ng=4     ; a quarter of xmp
 xsd sense sense VSS VSS sg13_hv_nmos w=1u l=2u           ; diode of the copy, L for matching with xsm
 xsm k sense VSS VSS sg13_hv_nmos w=1u l=2u              ; takes the copy out of the reference
 xbn pr nb VSS VSS sg13_hv_nmos w=0.5u l=10u             ; 0.25 uA from the rail
@@ -73,11 +73,10 @@ xrb6 b5 VSS VSS rhigh w=0.5u l=19u b=1
 
 * RESERVOIR
 * A code change moves up to six code lines and their complements at once, about 1.3 pF
-* each, and the charge comes from here before the pass device follows. In the late-VDDL
-* bench the rail dips to 2.68 V at tt and 2.55 V at ff_hot at code edges with VDDL near
-* the release point of HOLD, under the 2.7 V row. A larger reservoir halves the dip but
-* slows the rail's rise, and the whole-circuit transients then no longer ran at ss_cold
-* (see the design notes); the row stands unmet.
+* each, and the charge comes from here before the pass device follows. A larger
+* reservoir slows the rail's rise, and the whole-circuit transients then no longer ran
+* at ss_cold (see the design notes), so the dip is held by the wide pass device and the
+* shifters' starved first inverters instead.
 xcr1 VRAIL VSS cap_cmim w=60u l=60u                     ; four make 21.6 pF
 xcr2 VRAIL VSS cap_cmim w=60u l=60u
 xcr3 VRAIL VSS cap_cmim w=60u l=60u

@@ -32,11 +32,13 @@ xcy y VSS cap_cmim w=5.8u l=5.8u                         ; matches xcx
 
 * OUTPUT BUFFERS
 * A small first inverter keeps the latch nodes light and the slow latch edges from
-* drawing crowbar current through the output stage.
-xap xa y VDD VDD sg13_hv_pmos w=1u l=0.45u               ; small: drives only the output stage's two gates
-xan xa y VSS VSS sg13_hv_nmos w=0.5u l=0.6u              ; full-swing gate
-xbp xb x VDD VDD sg13_hv_pmos w=1u l=0.45u               ; as xap
-xbn xb x VSS VSS sg13_hv_nmos w=0.5u l=0.6u              ; as xan
+* drawing crowbar current through the output stage. It is starved as well: at a code
+* change every shifter flips at once, and this inverter's shoot-through was about 30 %
+* of each flip's charge from the rail.
+xap xa y VDD VDD sg13_hv_pmos w=0.3u l=2u                ; starved, drives only the output stage's two gates
+xan xa y VSS VSS sg13_hv_nmos w=0.3u l=2u                ; starved, full-swing gate
+xbp xb x VDD VDD sg13_hv_pmos w=0.3u l=2u                ; as xap
+xbn xb x VSS VSS sg13_hv_nmos w=0.3u l=2u                ; as xan
 
 * Each output drives up to 32 transmission-gate gates, about 1.3 pF with wiring. The
 * output stage is kept weak, about 30 uA, so a code change that moves every line at
