@@ -77,15 +77,19 @@ level-shifter flip and for the release of HOLD. Passives are typical unless name
 Results
 -------
 
-These are the runs of 2026-12-25 on the circuits of this commit, made by ``make crossings``
-(``tclsh crossings/run.tcl``, four and then two runs at once) and then by the same runner
-with ``-benches "core_loop tc refbuf_loop outbuf_loop"`` and ``-benches dac`` once those
-decks had settled. Each figure is copied from ``build/crossings/summary.md``, which copies
-signoff's row lines. Every row of these runs was met where it gave a figure. The
-hvrail, lvlshift_flip, startup and noise runs had the control rail's 21.6 pF
-reservoir, as committed. The dac runs were made while it was 43 pF for a trial, which
-a DC sweep does not see, and the block benches (core_loop, tc, refbuf_loop,
-outbuf_loop, resnoise) do not contain the rail.
+The first runs were made on 2026-12-25 by ``make crossings`` (``tclsh
+crossings/run.tcl``, four and then two runs at once) and then by the same runner with
+``-benches "core_loop tc refbuf_loop outbuf_loop"`` and ``-benches dac`` once those decks
+had settled. On 2026-12-26 the core_loop, tc and startup benches were changed so that
+they give a figure at every crossing, and each was run again there with ``signoff sim``
+of the crossings configuration. After the control rail's pass device was widened and
+the shifters' first inverters were starved (commit b4657a8), the runner was run again
+with ``-benches "lvlshift_flip hvrail startup noise" -jobs 4``. Each figure is copied
+from signoff's row lines (``build/crossings/summary.md`` for the runner). Every row of
+these runs was met. The dac runs were made before b4657a8 and while the reservoir was
+43 pF for a trial; the dac bench drives the tree from ideal drivers in place of the
+shifters, and a DC sweep does not see the reservoir. The block benches (core_loop, tc,
+refbuf_loop, outbuf_loop, resnoise) do not contain the rail or the shifters.
 
 .. list-table::
    :header-rows: 1
@@ -151,30 +155,31 @@ outbuf_loop, resnoise) do not contain the rail.
      - met
    * - lvlshift_flip
      - all six
-     - flip 50.3, 91.8, 83.8, 56.2, 50.3, 52.9 ns (limit 1000 ns)
+     - flip 47.7, 82.9, 74.4, 54.1, 47.1, 51.1 ns (limit 1000 ns), with the starved
+       first inverters of b4657a8
      - met
    * - hvrail
      - all six
-     - rail 2.940 to 2.960 V at 3.0 and 3.6 V, within 2.4 mV of 17/6 of V_REF; largest
-       device voltage 3.14 V (ff_wcs_cold)
+     - rail 2.942 to 2.962 V at 3.0 and 3.6 V, within 1.5 mV of 17/6 of V_REF; largest
+       device voltage 3.12 V (ff_wcs_cold), with the wide pass device of b4657a8
      - met
    * - startup
      - fs_hot_low, ff_hot_low, ss_cold_high, ff_wcs_cold, ss_bcs_cold
      - error at 300 us 0.055, 0.055, 0.024, 0.029, 0.025 %; largest device voltage
-       2.95, 2.95, 3.26, 2.95, 2.94 V (2026-12-26, the bench at first-order Gear; the
-       earlier second-order runs gave the same figures)
+       2.95, 2.95, 3.26, 2.95, 2.94 V (runs of b4657a8, the bench at first-order Gear;
+       the earlier second-order runs gave the same figures)
      - met
    * - startup
      - sf_cold_high
-     - error 0.024 %, device voltage 3.26 V (2026-12-26, the bench at first-order
+     - error 0.024 %, device voltage 3.25 V (runs of b4657a8, the bench at first-order
        Gear). At second order it stopped on "timestep too small" at 97 us, as the rail
        rose
      - met
    * - noise
      - all six
      - 28.3, 39.9, 39.6, 28.6, 26.6, 30.4 uVrms; V_REF, VOUT and the rail in their
-       correct state. At sf_cold_high the operating point took 781 s of gmin stepping,
-       against 21 to 32 s elsewhere
+       correct state (runs of b4657a8). In the runs before it, the operating point at
+       sf_cold_high took 781 s of gmin stepping
      - met
    * - dac
      - all six

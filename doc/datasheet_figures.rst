@@ -1,7 +1,7 @@
 .. Typed out by gen/datasheet.tcl from the signoff runs named below; edit the
    generator or rerun it, not this file.
 
-Figures of the specification from the CI run of commit f12af09, 2026-12-26, `signoff run signoff/segref.toml`. The source names the bench and whether it simulated the drawn core's extraction or schematics only.
+Figures of the specification from the CI run of commit b4657a8, 2026-12-26, `signoff run signoff/segref.toml`. The source names the bench and whether it simulated the drawn core's extraction or schematics only.
 
 .. list-table:: Specification rows
    :header-rows: 1
@@ -37,7 +37,7 @@ Figures of the specification from the CI run of commit f12af09, 2026-12-26, `sig
    * - PSRR at 1 kHz at the output
      - at least 46 dB
      - 79.84
-     - 78.37
+     - 78.39
      - 78.53
      - psrr, extracted core
      - met
@@ -51,7 +51,7 @@ Figures of the specification from the CI run of commit f12af09, 2026-12-26, `sig
    * - Output error 300 us after a 100 us supply ramp begins
      - at most 0.5 %
      - 0.033
-     - 0.044
+     - 0.042
      - 0.058
      - startup, extracted core
      - met
@@ -225,49 +225,49 @@ The project's own rows, from the same run:
      - at most 3.3 V
      - 
      - 
-     - 2.967
+     - 2.970
      - startup, extracted core
      - met
    * - Largest gate-source or drain-source voltage of any hv device, test-mode transient
      - at most 3.3 V
      - 
      - 
-     - 3.049
+     - 3.169
      - testmode, extracted core
      - met
    * - Level shifter flip time
      - at most 1000 ns
-     - 65.62
-     - 59.68
-     - 78.56
+     - 61.24
+     - 57.17
+     - 70.14
      - lvlshift_flip, extracted core
      - met
    * - Level shifter flip time at ss_cold with VDD raised to 3.6 V
      - at most 1000 ns
      - 
-     - 59.51
+     - 57.03
      - 
      - lvlshift_flip, extracted core
      - met
    * - Control rail at VDD = 3.6 V, at most 3.3 V
      - at most 3.3 V
-     - 2.952
-     - 2.960
-     - 2.935
+     - 2.953
+     - 2.962
+     - 2.937
      - hvrail, extracted core
      - met
    * - Control rail at VDD = 3.0 V, at least 2.7 V
      - at least 2.7 V
-     - 2.951
-     - 2.959
-     - 2.933
+     - 2.953
+     - 2.962
+     - 2.936
      - hvrail, extracted core
      - met
    * - Largest device voltage in the rail generator at VDD = 3.6 V
      - at most 3.3 V
-     - 3.080
-     - 3.158
-     - 3.044
+     - 3.063
+     - 3.135
+     - 3.046
      - hvrail, extracted core
      - met
    * - DAC codes read on the tester pin against (64 + CODE)/128 of V_REF
@@ -302,7 +302,7 @@ The project's own rows, from the same run:
      - at most 0.5 %
      - 9.6e-05
      - 0
-     - 0
+     - 9.7e-05
      - setpoint, extracted core
      - met
    * - Settled V_REF against the correct-state DC V_REF, test-mode bench
@@ -358,14 +358,14 @@ The project's own rows, from the same run:
      - at most 0.1 %
      - 6.1e-05
      - 5.3e-05
-     - 8.5e-05
+     - 8.4e-05
      - noise, extracted core
      - met
    * - V_REF against the reference copy, psrr bench
      - at most 0.1 %
      - 6.1e-05
      - 5.3e-05
-     - 8.5e-05
+     - 8.4e-05
      - psrr, extracted core
      - met
    * - V_REF against the reference copy, dac bench
@@ -426,43 +426,43 @@ The project's own rows, from the same run:
      - met
    * - Control rail against 17/6 of V_REF, noise bench
      - at most 50 mV
-     - 0.188
-     - 0.966
-     - 0.369
+     - 1.097
+     - 0.520
+     - 2.290
      - noise, extracted core
      - met
    * - Control rail against 17/6 of V_REF, psrr bench
      - at most 50 mV
-     - 0.188
-     - 0.966
-     - 0.369
+     - 1.097
+     - 0.520
+     - 2.290
      - psrr, extracted core
      - met
    * - Control rail against 17/6 of V_REF at every code of the DC sweep
      - at most 50 mV
-     - 0.188
-     - 0.966
-     - 0.369
+     - 1.097
+     - 0.520
+     - 2.290
      - dac, extracted core
      - met
    * - Control rail against 17/6 of V_REF in the rail bench
      - -50 to 50 mV
-     - -0.872
-     - -2.521
-     - -0.1
+     - 0.848
+     - 0.088
+     - 2.079
      - hvrail, extracted core
      - met
    * - Smallest core branch current over the test sequence, against its resting value
      - at least 80 %
-     - 95.68
-     - 94.98
-     - 96.89
+     - 95.63
+     - 95.02
+     - 96.66
      - testmode, extracted core
      - met
    * - Largest V_REF sag over the whole test sequence, code changes included
      - at most 25 mV
-     - 8.643
-     - 7.515
+     - 8.646
+     - 7.528
      - 14.58
      - testmode, extracted core
      - met
@@ -489,22 +489,22 @@ The project's own rows, from the same run:
      - met
    * - Lowest control rail from VDDL's arrival, through every VDDL edge and code change
      - at least 2.7 V
-     - 2.683
-     - 2.749
-     - 2.554
+     - 2.834
+     - 2.804
+     - 2.798
      - late_vddl, extracted core
-     - missed at tt, ff_hot, pending
+     - met
    * - Highest control rail from VDDL's arrival, through every VDDL edge and code change
      - at most 3.3 V
-     - 2.984
-     - 2.970
-     - 2.999
+     - 2.961
+     - 2.967
+     - 2.952
      - late_vddl, extracted core
      - met
    * - Largest gate-source or drain-source voltage of any hv device, late-VDDL transient
      - at most 3.3 V
-     - 3.270
-     - 3.292
+     - 3.271
+     - 3.296
      - 3.173
      - late_vddl, extracted core
      - met

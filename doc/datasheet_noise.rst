@@ -31,7 +31,7 @@ At tt the output noise is 32.99 uVrms (the devices add up to 32.99 uVrms). The l
      - 3.016
    * - xdut.xoutbuf.xmnd
      - 5.717
-     - 3.003
+     - 3.002
 
 At ss_cold the output noise is 27.23 uVrms (the devices add up to 27.23 uVrms). The largest devices:
 
@@ -51,7 +51,7 @@ At ss_cold the output noise is 27.23 uVrms (the devices add up to 27.23 uVrms). 
      - 8.634
      - 10.06
    * - xdut.xcore.xmpa
-     - 8.460
+     - 8.461
      - 9.657
    * - xdut.xoutbuf.xmpp
      - 5.690
@@ -82,7 +82,7 @@ At ff_hot the output noise is 41.90 uVrms (the devices add up to 41.90 uVrms). T
      - 10.42
    * - xdut.xcore.xmnb
      - 12.96
-     - 9.566
+     - 9.567
    * - xdut.xcore.xmna
      - 12.96
      - 9.563

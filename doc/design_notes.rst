@@ -306,14 +306,28 @@ the rail's reservoir before the pass device follows. With 21.6 pF the rail fell 
 0.50 V, where HOLD releases at that corner and the latches flip slowly). Twelve
 squares (65 pF) would hold the rail over 2.7 V by the same scaling, but with 65 pF
 the startup bench no longer ran at ss_cold (see "Largest time step in whole-circuit
-transients"); the other transient benches were not run at ss_cold with 43 pF. The reservoir stays at 21.6 pF, and ``late_vddl_rail_low`` stands unmet
-at tt (2.683 V) and ff_hot (2.554 V), met at ss_cold, with these three attempts
-recorded. A faster rail loop (a larger error-amplifier tail against the 9.6 pF
-Miller capacitor), or output stages that spread a code change's charge over a longer
-time, are the next cures to try. In every run the codes read right after each change
-(at most 0.063 LSB), HOLD released and re-asserted within 6 mV of each other (0.647
-and 0.644 V at tt), and the largest device voltage was 3.27 V at tt and 3.29 V at
-ss_cold, on an EN shifter's input NMOS as HOLD cuts its leg.
+transients"); the other transient benches were not run at ss_cold with 43 pF. The
+reservoir stays at 21.6 pF.
+
+Two more attempts changed what draws the charge. With the shifters' output stages
+three and four times weaker (longer devices), the rail fell to 2.690 and 2.694 V at tt,
+and neither ff_hot run finished within signoff's 30 minutes. A cut-down deck (one
+shifter on an ideal rail, its line loaded as in the tree) measured a flip's charge
+from the rail: 2.8 pC at tt. With the first output inverter starved (0.3 by 2 um
+devices) a flip took 2.0 pC and the peak current fell from 59 to 40 uA, while the
+delay stayed near 80 ns. A pass device four times
+wider (80 um, with its sense copy) alone held the rail only to 2.712 V at tt and
+2.614 V at ff_hot. Together, the starved inverter and the wide pass device hold it at
+2.834 V at tt and 2.798 V at ff_hot in ``signoff sim`` of the late_vddl bench, and
+``late_vddl_rail_low`` is met (2.834, 2.804 and 2.798 V at tt, ss_cold and ff_hot in
+the CI run of b4657a8). The starved inverter was not tried alone. With the wide pass
+device the hvrail bench at ff_hot takes about 430 s, against 12 to 20 s at the other
+corners and supplies.
+
+In every run the codes read right after each change (at most 0.063 LSB), HOLD
+released and re-asserted within 6 mV of each other (0.647 and 0.644 V at tt), and the
+largest device voltage was 3.27 V at tt and 3.29 V at ss_cold, on an EN shifter's
+input NMOS as HOLD cuts its leg.
 
 Start-up trip at fast, cold corners
 -----------------------------------

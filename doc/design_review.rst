@@ -209,10 +209,9 @@ decks. The design notes hold each fix's history and figures.
      - Bench late_vddl (VDD first, VDDL 100 us later, a code change, VDDL down
        with six code edges and up again): rows ``late_vddl_codes``,
        ``late_vddl_rail_low``, ``late_vddl_rail_high``,
-       ``device_voltage_late_vddl`` at every corner. The codes come out right and
-       no device exceeds 3.3 V, but ``late_vddl_rail_low`` misses at tt and ff_hot
-       (the rail dips to 2.68 and 2.55 V at code edges) and stands in
-       ``signoff/pending`` with its attempts.
+       ``device_voltage_late_vddl`` at every corner. The rail's dips at code edges
+       (once 2.68 V at tt and 2.55 V at ff_hot) are held over 2.79 V by the
+       shifters' starved first inverters and a wider pass device.
    * - 19
      - ngspice's own fallback can report success on a wrong state (VOUT at 0.51 V,
        the rail at 2.72 V), and the benches that start from an operating point

@@ -31,7 +31,7 @@ stepped by a small SystemVerilog sequencer on the tester clock.
 ## Results
 
 Every figure is from the CI run of 2026-12-26 (`.ci/run` in a clean clone of commit
-f12af09), through `signoff run` of both configurations. The datasheet,
+b4657a8), through `signoff run` of both configurations. The datasheet,
 `doc/datasheet.rst`, gives every row at every corner with its source, the largest noise
 contributors, the model's equations and parameters, and the main curves. The bandgap
 core is drawn: every whole-circuit and block bench simulates its Magic extraction
@@ -42,16 +42,16 @@ benches"). The corners are tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, -40 C, worst-ca
 passives) and ff_hot (ff, 3.6 V, 125 C, best-case passives).
 
 <!-- BEGIN RESULTS: typed out by gen/datasheet.tcl -->
-Figures of the specification from the CI run of commit f12af09, 2026-12-26.
+Figures of the specification from the CI run of commit b4657a8, 2026-12-26.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | Status |
 |---|---|---|---|---|---|---|
 | Box-method TC of V_REF, -40 to 125 C | at most 60 ppm/C | 8.974 | 16.72 | 16.71 | tc, extracted core | met |
 | Sigma of V_REF at 27 C and 3.3 V under mismatch | at most 8 mV | 4.472 |  |  | mismatch, extracted core | met |
 | Integrated output noise, 10 Hz to 100 kHz | at most 100 uVrms | 32.99 | 27.23 | 41.90 | noise, extracted core | met |
-| PSRR at 1 kHz at the output | at least 46 dB | 79.84 | 78.37 | 78.53 | psrr, extracted core | met |
+| PSRR at 1 kHz at the output | at least 46 dB | 79.84 | 78.39 | 78.53 | psrr, extracted core | met |
 | DAC INL, endpoint fit, over all 64 codes | at most 0.5 LSB | 0.0034 | 0.0033 | 0.0061 | dac, extracted core | met |
-| Output error 300 us after a 100 us supply ramp begins | at most 0.5 % | 0.033 | 0.044 | 0.058 | startup, extracted core | met |
+| Output error 300 us after a 100 us supply ramp begins | at most 0.5 % | 0.033 | 0.042 | 0.058 | startup, extracted core | met |
 | Supply current | at most 200 uA | 141.1 |  |  | idle, extracted core | met |
 | Integrated output noise, stretch | at most 60 uVrms | 32.99 | 27.23 | 41.90 | noise, extracted core | met (stretch) |
 | Sigma of V_REF, stretch | at most 5 mV | 4.472 |  |  | mismatch, extracted core | met (stretch) |
@@ -70,15 +70,14 @@ Figures of the specification from the CI run of commit f12af09, 2026-12-26.
 
 Every bench that starts from an operating point holds its state by rows: V_REF within
 0.0001 % of the reference copy, VOUT within 0.075 LSB of its code, and the rail within
-1 mV of 17/6 of V_REF in every run above. The whole circuit's configuration ends
-SIGNOFF OPEN: its one failing row, the lowest control rail in the late-VDDL bench, is
-in `signoff/pending` with its three attempts, and the three planted faults of that
-configuration (a short start-up sense device, R2 one unit short, a lost blank step in
-the sequencer) are caught. The drawn core's own configuration passes DRC with the kit's
-deck, LVS, its TC row on the extraction and its layout fault, and ends SIGNOFF PASS.
+2.3 mV of 17/6 of V_REF in every run above. Both configurations end SIGNOFF PASS. The
+whole circuit's meets all 64 of its rows and catches its three planted faults (a short
+start-up sense device, R2 one unit short, a lost blank step in the sequencer). The
+drawn core's passes DRC with the kit's deck, LVS, its TC row on the extraction and its
+layout fault.
 
-Rows that are not met are listed with their reasons in `signoff/pending`, which CI
-prints.
+`signoff/pending`, which CI prints, holds one item: the specification's two kit rules,
+which signoff's DRC of the drawn core checks with the kit's own deck.
 
 ## Getting started
 
@@ -127,9 +126,10 @@ types out the datasheet's tables and plots and the results table below from a ke
 Each bench prints the elapsed time of its one-thread ngspice run (`wall_time_s`),
 which ngspice 45 reports in place of CPU time. In the CI run that made the figures
 above, with eight runs sharing eight cores, the longest whole-circuit runs were
-late_vddl (625 to 976 s), testmode (586 to 610 s) and setpoint (350 to 389 s). Their
+late_vddl (505 to 820 s), testmode (575 to 639 s) and setpoint (320 to 410 s). Their
 transients run with a 0.1 us largest step (50 ns for late_vddl), which they need to
 pass the control rail's rise and the release of HOLD (see `doc/design_notes.rst`).
-The model bench takes 31 to 39 s a corner and the flow 55 s. The whole of
-`.ci/run` took 1760 s: 1588 s for the whole circuit's rows and 123 s for its faults,
-then under a minute for the drawn core's configuration.
+The hvrail bench takes about 430 s at ff_hot (12 to 20 s elsewhere), the model bench
+32 to 33 s a corner and the flow 55 s. The whole of `.ci/run` took 1766 s: 1595 s for
+the whole circuit's rows and 121 s for its faults, then under a minute for the drawn
+core's configuration.
