@@ -442,6 +442,12 @@ the way:
 - OpenVAF reserves the word units, and ngspice took the code and EN parameters on the
   instance line only once they were marked as instance parameters.
 
+The model bench's transistor core starts from the same nodeset as the tc bench. Its
+PTAT voltage at 27 C is held between 50 and 60 mV by the row ``model_core_state``
+(55.05 mV at every corner), so a run that found the core off its PTAT point, such as
+the unstable point that core_loop once found at ff with worst-case passives, fails
+that row rather than passing unnoticed.
+
 Benches at the crossings
 ------------------------
 

@@ -25,6 +25,14 @@ proc fit::same_length {what args} {
     return $length
 }
 
+proc fit::positive {what values} {
+    foreach value $values {
+        if {$value <= 0} {
+            error "$what $value is not positive"
+        }
+    }
+}
+
 proc fit::distinct {values} {
     llength [lsort -real -unique $values]
 }
@@ -151,11 +159,7 @@ proc fit::diode {temperatures currents voltages} {
     finite "diode temperatures" $temperatures
     finite "diode currents" $currents
     finite "diode voltages" $voltages
-    foreach current $currents {
-        if {$current <= 0} {
-            error "diode: current $current is not positive"
-        }
-    }
+    positive "diode: current" $currents
     if {[distinct $temperatures] < 3} {
         error "diode: [distinct $temperatures] temperatures, at least 3 needed"
     }
@@ -248,11 +252,7 @@ proc fit::resistor {temperatures resistances} {
     set count [same_length resistor $temperatures $resistances]
     finite "resistor temperatures" $temperatures
     finite "resistor resistances" $resistances
-    foreach value $resistances {
-        if {$value <= 0} {
-            error "resistor: resistance $value is not positive"
-        }
-    }
+    positive "resistor: resistance" $resistances
     if {[distinct $temperatures] < 4} {
         error "resistor: [distinct $temperatures] temperatures, at least 4 needed"
     }
