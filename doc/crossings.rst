@@ -81,8 +81,9 @@ The first runs were made on 2026-12-25 by ``make crossings`` (``tclsh
 crossings/run.tcl``, four and then two runs at once) and then by the same runner with
 ``-benches "core_loop tc refbuf_loop outbuf_loop"`` and ``-benches dac`` once those decks
 had settled. On 2026-12-26 the core_loop, tc and startup benches were changed so that
-they give a figure at every crossing, and each was run again there with ``signoff sim``
-of the crossings configuration. After the control rail's pass device was widened and
+they give a figure at every crossing, and each was run again there with ``signoff sim``:
+core_loop on the crossings configuration, tc on a copy of it whose deck differed from
+the committed one only in its comments, and startup as below. After the control rail's pass device was widened and
 the shifters' first inverters were starved (commit b4657a8), the runner was run again
 with ``-benches "lvlshift_flip hvrail startup noise" -jobs 4``. Each figure is copied
 from signoff's row lines (``build/crossings/summary.md`` for the runner). Every row of
@@ -202,8 +203,8 @@ trip under V_REF at ss_cold with VDD 3.6 V (``startup_trip_under_vref_slow_high`
 
 The other misses were the simulator's, not the circuit's. The benches have since been
 changed so that each gives its figure at every crossing and at the three locked
-corners (runs of 2026-12-26 with ``signoff sim`` of the crossings configuration, the
-changed bench alone at each corner): core_loop uses Sparse with the nodeset, tc sweeps
+corners (runs of 2026-12-26 with ``signoff sim``, the changed bench alone at each
+corner, as the results above say): core_loop uses Sparse with the nodeset, tc sweeps
 from 125 C down, and startup runs at first order. What was learned on the way:
 
 - Operating points of the extracted core. With Sparse, the core_loop, tc and refbuf_loop

@@ -190,16 +190,19 @@ against the stretch 5 mV.
 
 Beyond the locked corners, each block's shortest bench was run at six crossings of
 the specification's ranges (``make crossings``, outside CI), where every row was met.
+The dac crossing runs were made before the control rail and level shifters took their
+present sizes; the others were made on them.
 
 Noise
 -----
 
 The output noise is integrated from 10 Hz to 100 kHz at code 63 by ``.noise`` in the
-noise bench, which also integrates each device's share. At tt about 58 % of the noise
-power is the core's mirror (xmpa, xmpb, xmpo) and NMOS pair (xmna, xmnb), whose band
-lies mostly below the filter's corner of about 16 kHz, so the filter passes it. The
-output buffer's devices give most of the rest. Extracted core devices are named after
-the schematic device with the same nets, their fingers summed.
+noise bench, which also integrates each device's share. Most of the noise power comes
+from the core's mirror (xmpa, xmpb, xmpo) and NMOS pair (xmna, xmnb), whose band lies
+mostly below the filter's corner of about 16 kHz, so the filter passes it. The
+filter's own rhigh resistor and the output buffer follow. Extracted core devices are
+named after the schematic device with the same nets, their fingers summed, and a
+block is named by its instance in the top level (xcore, xfilter, xoutbuf).
 
 .. image:: plots/noise_density.png
 

@@ -1,7 +1,7 @@
 .. Typed out by gen/datasheet.tcl from the signoff runs named below; edit the
    generator or rerun it, not this file.
 
-Figures of the specification from the CI run of commit b4657a8, 2026-12-26, `signoff run signoff/segref.toml`. The source names the bench and whether it simulated the drawn core's extraction or schematics only.
+Figures of the specification from the CI run of commit 6e9ca7e, 2026-12-26, `signoff run signoff/segref.toml`. The source names the bench and whether it simulated the drawn core's extraction or schematics only.
 
 .. list-table:: Specification rows
    :header-rows: 1
@@ -507,5 +507,12 @@ The project's own rows, from the same run:
      - 3.296
      - 3.173
      - late_vddl, extracted core
+     - met
+   * - V_BE1 less V_BE8 of the model bench's transistor core at 27 C, about V_T ln 8 when the core runs at its PTAT point
+     - 50 to 60 mV
+     - 55.05
+     - 55.06
+     - 55.05
+     - model, model against the extracted core
      - met
 

@@ -1,6 +1,6 @@
 .. Typed out by gen/datasheet.tcl; edit the generator or rerun it, not this file.
 
-At tt the output noise is 32.99 uVrms (the devices add up to 32.99 uVrms). The largest devices:
+At tt the output noise is 32.99 uVrms (the devices add up to 32.99 uVrms). The largest blocks, by share of the noise power: xcore 68.39 %, xfilter 16.39 %, xoutbuf 12.49 %, xrefbuf 1.952 %. The largest devices:
 
 .. list-table:: Largest noise contributors at tt
    :header-rows: 1
@@ -33,7 +33,7 @@ At tt the output noise is 32.99 uVrms (the devices add up to 32.99 uVrms). The l
      - 5.717
      - 3.002
 
-At ss_cold the output noise is 27.23 uVrms (the devices add up to 27.23 uVrms). The largest devices:
+At ss_cold the output noise is 27.23 uVrms (the devices add up to 27.23 uVrms). The largest blocks, by share of the noise power: xcore 65.43 %, xfilter 18.00 %, xoutbuf 14.34 %, xrefbuf 1.773 %. The largest devices:
 
 .. list-table:: Largest noise contributors at ss_cold
    :header-rows: 1
@@ -66,7 +66,7 @@ At ss_cold the output noise is 27.23 uVrms (the devices add up to 27.23 uVrms). 
      - 4.942
      - 3.295
 
-At ff_hot the output noise is 41.90 uVrms (the devices add up to 41.90 uVrms). The largest devices:
+At ff_hot the output noise is 41.90 uVrms (the devices add up to 41.90 uVrms). The largest blocks, by share of the noise power: xcore 73.01 %, xfilter 13.10 %, xoutbuf 10.34 %, xrefbuf 2.173 %. The largest devices:
 
 .. list-table:: Largest noise contributors at ff_hot
    :header-rows: 1

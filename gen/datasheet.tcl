@@ -280,14 +280,14 @@ proc noise_contributors {path} {
     return [dict create total $total sum [expr {sqrt($sum)}] devices [lsort -real -decreasing -index 1 $list]]
 }
 
-# Instance path of a device name: n.xdut.xcore.x87.nsg13_hv_pmos gives xdut.xcore.x87.
+# Instance path of a device name. Device models are named LETTER.PATH.LETTERMODEL
+# (n.xdut.xcore.x87.nsg13_hv_pmos, q.xdut.xcore.x447.qnpn13g2), which give
+# xdut.xcore.x87; other names are the path itself.
 proc instance_of {device} {
-    set name [regsub {^n\.} $device ""]
-    set parts [split $name .]
-    if {[llength $parts] > 1 && [string match n* [lindex $parts end]]} {
-        set parts [lrange $parts 0 end-1]
+    if {[regexp {^[a-z]\.(.+)\.[a-z][^.]*$} $device -> path]} {
+        return $path
     }
-    return [join $parts .]
+    return $device
 }
 
 # Extracted core devices carry Magic's names (X87). A MOSFET is named after the
@@ -429,8 +429,27 @@ foreach corner $corners {
         lappend top [list $instance [number [expr {sqrt($power) * 1e6}]] \
             [number [expr {100.0 * $power / ($total * $total)}]]]
     }
+    set blocks {}
+    dict for {instance power} $powers {
+        set block [lindex [split $instance .] 1]
+        if {$block eq ""} {
+            set block $instance
+        }
+        set before [expr {[dict exists $blocks $block] ? [dict get $blocks $block] : 0.0}]
+        dict set blocks $block [expr {$before + $power}]
+    }
+    set shares {}
+    dict for {block power} $blocks {
+        lappend shares [list $block $power]
+    }
+    set words {}
+    foreach entry [lrange [lsort -real -decreasing -index 1 $shares] 0 3] {
+        lassign $entry block power
+        lappend words "$block [number [expr {100.0 * $power / ($total * $total)}]] %"
+    }
     append text "At $corner the output noise is [number [expr {$total * 1e6}]] uVrms "
-    append text "(the devices add up to [number [expr {$sum * 1e6}]] uVrms). The largest devices:\n\n"
+    append text "(the devices add up to [number [expr {$sum * 1e6}]] uVrms). The largest blocks, "
+    append text "by share of the noise power: [join $words {, }]. The largest devices:\n\n"
     append text [rst_table "Largest noise contributors at $corner" {Device uVrms "Share of power (%)"} $top]
 }
 write_text [file join $root doc datasheet_noise.rst] $text

@@ -31,7 +31,7 @@ stepped by a small SystemVerilog sequencer on the tester clock.
 ## Results
 
 Every figure is from the CI run of 2026-12-26 (`.ci/run` in a clean clone of commit
-b4657a8), through `signoff run` of both configurations. The datasheet,
+6e9ca7e), through `signoff run` of both configurations. The datasheet,
 `doc/datasheet.rst`, gives every row at every corner with its source, the largest noise
 contributors, the model's equations and parameters, and the main curves. The bandgap
 core is drawn: every whole-circuit and block bench simulates its Magic extraction
@@ -42,7 +42,7 @@ benches"). The corners are tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, -40 C, worst-ca
 passives) and ff_hot (ff, 3.6 V, 125 C, best-case passives).
 
 <!-- BEGIN RESULTS: typed out by gen/datasheet.tcl -->
-Figures of the specification from the CI run of commit b4657a8, 2026-12-26.
+Figures of the specification from the CI run of commit 6e9ca7e, 2026-12-26.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | Status |
 |---|---|---|---|---|---|---|
@@ -71,7 +71,7 @@ Figures of the specification from the CI run of commit b4657a8, 2026-12-26.
 Every bench that starts from an operating point holds its state by rows: V_REF within
 0.0001 % of the reference copy, VOUT within 0.075 LSB of its code, and the rail within
 2.3 mV of 17/6 of V_REF in every run above. Both configurations end SIGNOFF PASS. The
-whole circuit's meets all 64 of its rows and catches its three planted faults (a short
+whole circuit's meets all 65 of its rows and catches its three planted faults (a short
 start-up sense device, R2 one unit short, a lost blank step in the sequencer). The
 drawn core's passes DRC with the kit's deck, LVS, its TC row on the extraction and its
 layout fault.
@@ -126,10 +126,10 @@ types out the datasheet's tables and plots and the results table below from a ke
 Each bench prints the elapsed time of its one-thread ngspice run (`wall_time_s`),
 which ngspice 45 reports in place of CPU time. In the CI run that made the figures
 above, with eight runs sharing eight cores, the longest whole-circuit runs were
-late_vddl (505 to 820 s), testmode (575 to 639 s) and setpoint (320 to 410 s). Their
+late_vddl (584 to 852 s), testmode (571 to 637 s) and setpoint (329 to 413 s). Their
 transients run with a 0.1 us largest step (50 ns for late_vddl), which they need to
 pass the control rail's rise and the release of HOLD (see `doc/design_notes.rst`).
-The hvrail bench takes about 430 s at ff_hot (12 to 20 s elsewhere), the model bench
-32 to 33 s a corner and the flow 55 s. The whole of `.ci/run` took 1766 s: 1595 s for
-the whole circuit's rows and 121 s for its faults, then under a minute for the drawn
-core's configuration.
+The hvrail bench takes about 436 s at ff_hot (10 to 21 s elsewhere), the model bench
+31 to 33 s a corner and the flow 45 s. The whole of `.ci/run` took 1768 s:
+1594 s for the whole circuit's rows and 126 s for its faults, then under a minute for
+the drawn core's configuration.
