@@ -14,9 +14,13 @@ build/segref_ctrl.vvp: rtl/segref_ctrl.sv
 	iverilog -g2012 -o $@ $<
 
 # MAIN JOB
-# The setpoint bench at the typical corner prints V_REF and VOUT for each code.
-setpoint: all
-	signoff sim $(SIGNOFF_CONFIG) setpoint --corner tt
+# The 64-code DC sweep at the typical corner, on the drawn core's extraction, then
+# V_REF and VOUT for each code.
+SETPOINT_RUN := build/setpoint
+
+setpoint: all layout
+	signoff sim $(SIGNOFF_CONFIG) dac --corner tt --out $(SETPOINT_RUN)
+	tclsh scripts/setpoint_table.tcl $(SETPOINT_RUN)/spec/dac/tt/dac.dat
 
 # TESTS
 test: unit check-generated signoff

@@ -25,7 +25,11 @@ let vn_uvrms = noise2.onoise_total * 1e6
 print vn_uvrms
 
 * RECORDS
+* Every source's spectrum goes to the raw file, from which the bench's script takes
+* each block's density at 10 Hz and 10 kHz.
 print noise2.all > noise_contributors.txt
+setplot noise1
+write noise_density.raw
 set wr_singlescale
 set wr_vecnames
 wrdata noise.dat noise1.onoise_spectrum

@@ -1,7 +1,7 @@
 package require Tcl 8.6
 
 namespace eval measure {
-    namespace export read_columns box_tc inl_endpoint log_seconds
+    namespace export read_columns box_tc inl_endpoint log_seconds read_raw_points device_noise block_noise
 }
 
 # NUMBER CHECKS
@@ -200,6 +200,153 @@ proc measure::log_seconds {path} {
         }
     }
     return $seconds
+}
+
+# NGSPICE BINARY RAW FILES
+# Returns a dict from each asked-for scale value to a dict of every vector's value at
+# the point whose scale lies within 0.1 % of it. Only real plots are read.
+
+proc measure::read_raw_points {path scale_values} {
+    if {![file exists $path]} {
+        error "$path: no such file"
+    }
+    set channel [open $path rb]
+    set names {}
+    set count ""
+    set points ""
+    set in_variables 0
+    while {[gets $channel line] >= 0} {
+        if {$line eq "Binary:"} {
+            break
+        }
+        if {[regexp {^Flags: (.*)$} $line -> flags] && [string trim $flags] ne "real"} {
+            close $channel
+            error "$path: flags '[string trim $flags]', only real plots are read"
+        }
+        regexp {^No\. Variables: (\d+)} $line -> count
+        regexp {^No\. Points: (\d+)} $line -> points
+        if {$line eq "Variables:"} {
+            set in_variables 1
+            continue
+        }
+        if {$in_variables} {
+            set fields [split [string trimleft $line \t] \t]
+            if {[llength $fields] < 3 || ![string is integer -strict [lindex $fields 0]]} {
+                close $channel
+                error "$path: unread variable line '$line'"
+            }
+            lappend names [lindex $fields 1]
+        }
+    }
+    if {$line ne "Binary:"} {
+        close $channel
+        error "$path: no binary data (an ascii or cut-off file)"
+    }
+    if {$count eq "" || $points eq "" || [llength $names] != $count} {
+        close $channel
+        error "$path: header lists [llength $names] variables, expected '$count'"
+    }
+    set start [tell $channel]
+    set size [file size $path]
+    if {$size - $start != $count * $points * 8} {
+        close $channel
+        error "$path: [expr {$size - $start}] bytes of data, expected [expr {$count * $points * 8}]"
+    }
+
+    # The scale is the first vector of each point.
+    set scale {}
+    for {set point 0} {$point < $points} {incr point} {
+        seek $channel [expr {$start + $point * $count * 8}]
+        binary scan [read $channel 8] q value
+        lappend scale $value
+    }
+    set result [dict create]
+    foreach wanted $scale_values {
+        set found -1
+        set index 0
+        foreach value $scale {
+            if {abs($value - $wanted) <= 1e-3 * abs($wanted)} {
+                set found $index
+                break
+            }
+            incr index
+        }
+        if {$found < 0} {
+            close $channel
+            error "$path: no point at $wanted (scale from [lindex $scale 0] to [lindex $scale end])"
+        }
+        seek $channel [expr {$start + $found * $count * 8}]
+        binary scan [read $channel [expr {$count * 8}]] q$count values
+        set row [dict create]
+        foreach name $names value $values {
+            if {[regexp -nocase {nan|inf} $value]} {
+                close $channel
+                error "$path: $name is $value at $wanted, not a finite number"
+            }
+            dict set row $name $value
+        }
+        dict set result $wanted $row
+    }
+    close $channel
+    return $result
+}
+
+# NOISE BY DEVICE AND BLOCK
+# entries maps each noise vector's name (after its prefix) to its value. An OSDI
+# device's own line is not its noise in this ngspice, so a device that has sources
+# ("DEVICE_SOURCE" names) is the root sum of squares of them. Returns a dict from
+# device to its noise.
+
+proc measure::device_noise {entries} {
+    set parent {}
+    foreach {name value} $entries {
+        set cut [string length $name]
+        while {[set cut [string last _ $name [expr {$cut - 1}]]] > 0} {
+            set prefix [string range $name 0 [expr {$cut - 1}]]
+            if {[dict exists $entries $prefix]} {
+                dict set parent $name $prefix
+                break
+            }
+        }
+    }
+    set devices [dict create]
+    set sources [dict create]
+    dict for {name value} $entries {
+        check_numbers "device_noise $name" [list $value]
+        if {[dict exists $parent $name]} {
+            dict lappend sources [dict get $parent $name] $value
+        } else {
+            dict set devices $name $value
+        }
+    }
+    dict for {device own} $devices {
+        if {[dict exists $sources $device]} {
+            set square 0.0
+            foreach value [dict get $sources $device] {
+                set square [expr {$square + $value * $value}]
+            }
+            dict set devices $device [expr {sqrt($square)}]
+        }
+    }
+    return $devices
+}
+
+# Device names are LETTER.xdut.BLOCK...; each block's noise is the root sum of
+# squares of its devices. A device outside the device under test is its own block.
+
+proc measure::block_noise {devices} {
+    set blocks [dict create]
+    dict for {device value} $devices {
+        if {![regexp {^[a-z]\.xdut\.([^.]+)\.} $device -> block]} {
+            set block $device
+        }
+        set before [expr {[dict exists $blocks $block] ? [dict get $blocks $block] : 0.0}]
+        dict set blocks $block [expr {$before + $value * $value}]
+    }
+    dict for {block square} $blocks {
+        dict set blocks $block [expr {sqrt($square)}]
+    }
+    return $blocks
 }
 
 package provide measure 1.0

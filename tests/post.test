@@ -132,4 +132,68 @@ test dac-post-unset {an unset SIGNOFF_DIR fails} -body {
     run_post $scripts/dac_post.tcl {}
 } -result {1 {} {dac_post: SIGNOFF_DIR is not set}}
 
+# NOISE_POST
+# Thermal noise of 10 kOhm (block one) and 40 kOhm (block two) on one node at 27 C.
+
+set four_kt [expr {4 * 1.380649e-23 * 300.15}]
+set parallel [expr {1e4 * 4e4 / 5e4}]
+
+test noise-post-ngspice {ngspice's own noise of two resistors gives each block's density} -body {
+    lassign [run_post $scripts/noise_post.tcl $cases/noise_raw] status output errors
+    set result [list $status $errors]
+    foreach label {10hz 10khz} {
+        lappend result [near [expr {sqrt($four_kt * $parallel) * 1e9}] [figure $output density_${label}_nv] 2e-3]
+        lappend result [near [expr {sqrt($four_kt / 1e4) * $parallel * 1e9}] [figure $output density_${label}_one_nv] 2e-3]
+        lappend result [near [expr {sqrt($four_kt / 4e4) * $parallel * 1e9}] [figure $output density_${label}_two_nv] 2e-3]
+    }
+    set result
+} -result {0 {} 1 1 1 1 1 1}
+
+test noise-post-missing {a missing raw file fails} -body {
+    run_post $scripts/noise_post.tcl $cases/noise_missing
+} -match glob -result {1 {} {noise_post: *noise_density.raw: no such file}}
+
+test noise-post-truncated {a raw file cut short fails} -body {
+    run_post $scripts/noise_post.tcl $cases/noise_truncated
+} -match glob -result {1 {} {noise_post: *352 bytes of data, expected 360}}
+
+test noise-post-nan {a NaN density fails} -body {
+    run_post $scripts/noise_post.tcl $cases/noise_nan
+} -match glob -result {1 {} {noise_post: *onoise_r.xdut.xtwo.rb_thermal is NaN at 10, not a finite number}}
+
+test noise-post-no-point {a spectrum without a 10 Hz point fails} -body {
+    run_post $scripts/noise_post.tcl $cases/noise_no_point
+} -match glob -result {1 {} {noise_post: *no point at 10 (scale from 100.0 to 1000000.0*)}}
+
+test noise-post-complex {a complex plot is not read} -body {
+    run_post $scripts/noise_post.tcl $cases/noise_complex
+} -match glob -result {1 {} {noise_post: *flags 'complex', only real plots are read}}
+
+test noise-post-unset {an unset SIGNOFF_DIR fails} -body {
+    run_post $scripts/noise_post.tcl {}
+} -result {1 {} {noise_post: SIGNOFF_DIR is not set}}
+
+# SETPOINT_TABLE
+
+proc run_table {path} {
+    set channel [open |[list [info nameofexecutable] $::scripts/setpoint_table.tcl $path 2>@1] r]
+    set output [read $channel]
+    set status [catch {close $channel}]
+    return [list $status [string trim $output]]
+}
+
+test setpoint-table-codes {each code's error against (64 + code)/128 of V_REF} -body {
+    lassign [run_table $cases/setpoint/dac.dat] status output
+    set lines [split $output \n]
+    list $status [llength $lines] [lindex $lines 1] [lindex $lines 6] [lindex $lines end]
+} -result {0 65 {   0    1.040000    0.520000     +0.0000} {   5    1.040000    0.562656     +0.2500} {  63    1.040000    1.031875     +0.0000}}
+
+test setpoint-table-no-vref {a sweep without V_REF fails} -body {
+    run_table $cases/setpoint_no_vref/dac.dat
+} -match glob -result {1 {setpoint_table: *no column vref (found code vout)}}
+
+test setpoint-table-short {a sweep short of 64 codes fails} -body {
+    run_table $cases/setpoint_short/dac.dat
+} -match glob -result {1 {setpoint_table: *63 codes, expected 64}}
+
 cleanupTests

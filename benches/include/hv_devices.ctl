@@ -2862,12 +2862,12 @@ if hv_v > hv_vmax
   let hv_vmax = hv_v
   set hv_worst = "xdut.xoutbuf.xmpp vds"
 end
-let hv_v = vecmax(abs(v(xdut.xoutbuf.diode) - 0))
+let hv_v = vecmax(abs(v(xdut.xoutbuf.diode) - v(xdut.xoutbuf.dm)))
 if hv_v > hv_vmax
   let hv_vmax = hv_v
   set hv_worst = "xdut.xoutbuf.xmnd vgs"
 end
-let hv_v = vecmax(abs(v(xdut.xoutbuf.diode) - 0))
+let hv_v = vecmax(abs(v(xdut.xoutbuf.diode) - v(xdut.xoutbuf.dm)))
 if hv_v > hv_vmax
   let hv_vmax = hv_v
   set hv_worst = "xdut.xoutbuf.xmnd vds"
@@ -2875,12 +2875,32 @@ end
 let hv_v = vecmax(abs(v(xdut.xoutbuf.diode) - 0))
 if hv_v > hv_vmax
   let hv_vmax = hv_v
+  set hv_worst = "xdut.xoutbuf.xmnd2 vgs"
+end
+let hv_v = vecmax(abs(v(xdut.xoutbuf.dm) - 0))
+if hv_v > hv_vmax
+  let hv_vmax = hv_v
+  set hv_worst = "xdut.xoutbuf.xmnd2 vds"
+end
+let hv_v = vecmax(abs(v(xdut.xoutbuf.diode) - v(xdut.xoutbuf.om)))
+if hv_v > hv_vmax
+  let hv_vmax = hv_v
   set hv_worst = "xdut.xoutbuf.xmno vgs"
 end
-let hv_v = vecmax(abs(v(xdut.xoutbuf.first_out) - 0))
+let hv_v = vecmax(abs(v(xdut.xoutbuf.first_out) - v(xdut.xoutbuf.om)))
 if hv_v > hv_vmax
   let hv_vmax = hv_v
   set hv_worst = "xdut.xoutbuf.xmno vds"
+end
+let hv_v = vecmax(abs(v(xdut.xoutbuf.diode) - 0))
+if hv_v > hv_vmax
+  let hv_vmax = hv_v
+  set hv_worst = "xdut.xoutbuf.xmno2 vgs"
+end
+let hv_v = vecmax(abs(v(xdut.xoutbuf.om) - 0))
+if hv_v > hv_vmax
+  let hv_vmax = hv_v
+  set hv_worst = "xdut.xoutbuf.xmno2 vds"
 end
 let hv_v = vecmax(abs(v(xdut.pb) - v(vdd)))
 if hv_v > hv_vmax
