@@ -45,7 +45,7 @@ set num_threads=1
 
 * SWEEP
 * Newton at code 0, then each code from the one before.
-save vout xdut.vref xdut.vrail vref_dc word
+save vout xdut.vref xdut.vrail xdut.vbe1 xdut.vbe8 vref_dc word
 dc vword 0.25 63.25 1
 
 * STATE
@@ -59,6 +59,15 @@ let rail_v = v(xdut.vrail)[63]
 let rail_state_mv = 1000 * vecmax(abs(v(xdut.vrail) - 17 / 6 * v(xdut.vref)))
 let points = length(code)
 print points rail_v dc_error_lsb vref_state_pct rail_state_mv
+
+* ENDS OF THE RANGE
+* Signed errors against the device's own V_REF, for the rows under mismatch, where the
+* reference copy draws a mismatch of its own. V_BE1 less V_BE8 shows the core at its
+* PTAT point.
+let error_0_lsb = (v(vout)[0] - ideal[0]) / lsb[0]
+let error_63_lsb = (v(vout)[63] - ideal[63]) / lsb[63]
+let ptat_mv = 1000 * (v(xdut.vbe1)[63] - v(xdut.vbe8)[63])
+print error_0_lsb error_63_lsb ptat_mv
 
 * TRANSFER FILE
 let vref = v(xdut.vref)

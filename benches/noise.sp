@@ -6,8 +6,10 @@
 set num_threads=1
 
 * OPERATING POINT
-* From the fixture with ideal logic drivers (see the fixture), by Newton or ngspice's
-* fallbacks; the state printed below is held by rows.
+* Newton alone finds no point with the ten latches and the detector, so the point comes
+* from a pseudo-transient that ramps every source over 100 us, as the chip powers up.
+* Each later analysis repeats it. The state printed below is held by rows.
+optran 0 1 0 0.5u 300u 100u
 op
 let vref_state_pct = abs(v(xdut.vref) - v(vref_dc)) / v(vref_dc) * 100
 let vout_state_lsb = abs(v(vout) - v(xdut.vref) * (64 + code_word) / 128) / (v(xdut.vref) / 128)
