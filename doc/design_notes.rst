@@ -247,6 +247,44 @@ VFILT, VOUT, the rail and its filter node, and the reference copy's V_REF) bring
 point in about a minute at ss_cold (63 s for the noise bench in a ``signoff sim`` run,
 75 s in CI; 27.2 uVrms of noise).
 
+Superseded for the noise and psrr benches, which now run on ``top/segref.spice`` as it
+is. The statement above that nodesets from the end of a 300 us power-up did not
+converge no longer holds for the circuit as it stands: the review of the signed-off
+circuit found the noise and psrr points at every corner with such nodesets, with the
+same figures as the fixture to five digits. The benches take a simpler route to the
+same state. ``optran 0 1 0 0.5u 300u 100u`` ramps every source over 100 us, so the
+latches and the detector resolve as they do when the chip powers up, and Newton starts
+from that pseudo-transient's end. On the circuit with the rppd filter and the larger
+output buffer (before the core's noise change), ``signoff sim`` runs gave 31.047
+uVrms at tt (56 s) and 36.326 uVrms at ff_hot (75 s) on the real top level, equal to
+the fixture's figures to five digits, and 27.191 uVrms at ss_cold (74 s) against the
+fixture's 27.191. The psrr bench gave 79.84, 78.36 and 78.53 dB (41 to 84 s).
+
+The NaN that Newton's first pass reports comes from the extracted core. Its npn13G2
+units carry no selft parameter (see "Model of the core"), so the kit's VBIC card runs
+with self-heating there, and ngspice's VBIC reports NaN in its temperature limiting
+at the first iterate. The schematic core alone, with selft=0 on every unit, shows no
+such message (a ``--schematic`` operating point of the core at tt), though Newton
+still needs gmin stepping from design-value nodesets.
+
+The dac bench keeps the fixture with ideal logic drivers for its 64-code DC sweep.
+Three attempts on the real top level at tt missed the 5-minute run budget:
+
+- The same DC sweep after the pseudo-transient power-up at code 0. The sweep's first
+  point fell through dynamic and true gmin stepping into ngspice's transient fallback,
+  and after 7.4 minutes no point of the sweep was written; the run was stopped.
+- One pseudo-transient power-up a code (codes 0, 21, 42 and 63): 95.5 s for four
+  codes, about 21 s a code, so about 22 minutes for the 64 codes. VOUT agreed with the
+  fixture's sweep within 29 uV (0.0036 LSB) at every code, and exactly at code 0.
+  That is the solver's tolerance: reltol of 1e-4 is 69 uV at code 21.
+- One transient that steps the 64 codes every 50 us after a 300 us power-up (3.5 ms).
+  It had not finished after 21 minutes and was stopped.
+
+With no latch in the fixture, a code change moves only ideal drivers, and the first
+attempt's figures show the fixture changes no figure beyond that tolerance. The noise
+and psrr benches, which do run on the real top level, agree with the fixture to five
+digits.
+
 Level-shifter charge injection
 ------------------------------
 
