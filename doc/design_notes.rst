@@ -252,13 +252,22 @@ is. The statement above that nodesets from the end of a 300 us power-up did not
 converge no longer holds for the circuit as it stands: the review of the signed-off
 circuit found the noise and psrr points at every corner with such nodesets, with the
 same figures as the fixture to five digits. The benches take a simpler route to the
-same state. ``optran 0 1 0 0.5u 300u 100u`` ramps every source over 100 us, so the
-latches and the detector resolve as they do when the chip powers up, and Newton starts
-from that pseudo-transient's end. On the circuit with the rppd filter and the larger
-output buffer (before the core's noise change), ``signoff sim`` runs gave 31.047
-uVrms at tt (56 s) and 36.326 uVrms at ff_hot (75 s) on the real top level, equal to
-the fixture's figures to five digits, and 27.191 uVrms at ss_cold (74 s) against the
-fixture's 27.191. The psrr bench gave 79.84, 78.36 and 78.53 dB (41 to 84 s).
+same state. ``optran 0 1 0 0.5u 300u 100u`` skips Newton, tries gmin stepping and
+last a pseudo-transient that ramps every source over 100 us, so the latches and the
+detector resolve as they do when the chip powers up. On the circuit with the rppd
+filter and the larger output buffer (before the core's noise change), ``signoff sim``
+runs gave 31.047 uVrms at tt (56 s) and 36.326 uVrms at ff_hot (75 s) on the real top
+level, equal to the fixture's figures to five digits, and 27.191 uVrms at ss_cold
+(74 s) against the fixture's 27.191. The psrr bench gave 79.84, 78.36 and 78.53 dB
+(41 to 84 s).
+
+With the core's noise change, gmin stepping from the design values failed at ff_hot,
+and the pseudo-transient that followed stopped on "timestep too small" from the NaN
+iterate it was left. The benches now keep ngspice's usual order, Newton first, with
+the same pseudo-transient as the last fallback (``optran 1 1 1 0.5u 300u 100u``).
+Dynamic gmin stepping from Newton's failed iterate then finds the point at every
+corner, and the state rows show the latches in their states: 21.69, 18.85 and 25.36
+uVrms and 79.80, 78.46 and 80.40 dB at tt, ss_cold and ff_hot, in 51 to 129 s.
 
 The NaN that Newton's first pass reports comes from the extracted core. Its npn13G2
 units carry no selft parameter (see "Model of the core"), so the kit's VBIC card runs
