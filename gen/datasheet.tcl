@@ -224,9 +224,8 @@ proc markdown_table {header lines} {
 
 # NOISE CONTRIBUTORS
 # noise_contributors.txt is the noise bench's integrated plot: onoise_total_DEVICE and
-# onoise_total_DEVICE_SOURCE for each source. The device line of an OSDI device is not
-# its noise in this ngspice, so each device's noise is the root sum of squares of its
-# sources.
+# onoise_total_DEVICE_SOURCE for each source, which measure::device_noise adds up by
+# device.
 
 proc noise_contributors {path} {
     set entries {}
@@ -241,43 +240,35 @@ proc noise_contributors {path} {
     if {$total eq "" || [llength $entries] == 0} {
         fail "$path: no output noise in it"
     }
-    # A source's device is the longest other name that it extends by "_SOURCE".
-    set parent {}
-    foreach {name value} $entries {
-        set cut [string length $name]
-        while {[set cut [string last _ $name [expr {$cut - 1}]]] > 0} {
-            set prefix [string range $name 0 [expr {$cut - 1}]]
-            if {[dict exists $entries $prefix]} {
-                dict set parent $name $prefix
-                break
-            }
-        }
-    }
-    set devices {}
-    set sources {}
-    foreach {name value} $entries {
-        if {[dict exists $parent $name]} {
-            dict lappend sources [dict get $parent $name] $value
-        } else {
-            dict set devices $name [expr {$value * $value}]
-        }
-    }
-    dict for {device own} $devices {
-        if {[dict exists $sources $device]} {
-            set square 0.0
-            foreach value [dict get $sources $device] {
-                set square [expr {$square + $value * $value}]
-            }
-            dict set devices $device $square
-        }
+    if {[catch {measure::device_noise $entries} devices]} {
+        fail "$path: $devices"
     }
     set sum 0.0
     set list {}
-    dict for {device square} $devices {
-        set sum [expr {$sum + $square}]
-        lappend list [list $device [expr {sqrt($square)}]]
+    dict for {device value} $devices {
+        set sum [expr {$sum + $value * $value}]
+        lappend list [list $device $value]
     }
     return [dict create total $total sum [expr {sqrt($sum)}] devices [lsort -real -decreasing -index 1 $list]]
+}
+
+# Each device's output noise density at 10 Hz and 10 kHz, from the noise bench's raw
+# file of every source's spectrum.
+proc noise_densities {path} {
+    if {[catch {measure::read_raw_points $path {10 10000}} points]} {
+        fail $points
+    }
+    set result {}
+    foreach frequency {10 10000} {
+        set entries [dict create]
+        dict for {name value} [dict get $points $frequency] {
+            if {[string match onoise_?.* $name]} {
+                dict set entries [string range $name 7 end] $value
+            }
+        }
+        dict set result $frequency [measure::device_noise $entries]
+    }
+    return $result
 }
 
 # Instance path of a device name. Device models are named LETTER.PATH.LETTERMODEL
@@ -452,7 +443,94 @@ foreach corner $corners {
     append text "by share of the noise power: [join $words {, }]. The largest devices:\n\n"
     append text [rst_table "Largest noise contributors at $corner" {Device uVrms "Share of power (%)"} $top]
 }
+
+# DENSITIES
+# The noise bench's density of each block and of the largest devices at 10 Hz and
+# 10 kHz, at tt and ff_hot, so flicker and white noise are budgeted apart.
+
+foreach corner {tt ff_hot} {
+    set post [read_text [file join $run spec noise $corner post.log]]
+    set lines {}
+    foreach {label frequency} {total "" core _core refbuf _refbuf outbuf _outbuf filter _filter tree _tree string _string} {
+        set row [list $label]
+        foreach band {10hz 10khz} {
+            if {[regexp -line "^density_${band}${frequency}_nv = (\\S+)\$" $post -> value]} {
+                lappend row [number $value]
+            } else {
+                lappend row "under 1 %"
+            }
+        }
+        lappend lines $row
+    }
+    append text "\n"
+    append text [rst_table "Output noise density by block at $corner (nV/sqrt(Hz))" {Block "10 Hz" "10 kHz"} $lines]
+
+    set densities [noise_densities [file join $run spec noise $corner noise_density.raw]]
+    set names [core_names [file join $run spec noise $corner cells.spice] [file join $root cells bgr_core.spice]]
+    set squares {}
+    foreach frequency {10 10000} {
+        dict for {device value} [dict get $densities $frequency] {
+            set instance [instance_of $device]
+            if {[regexp {^xdut\.xcore\.(x\w+)$} $instance -> extracted] && [dict exists $names $extracted]} {
+                set instance "xdut.xcore.[dict get $names $extracted]"
+            }
+            dict set squares $instance $frequency [expr {([dict exists $squares $instance $frequency] ? [dict get $squares $instance $frequency] : 0.0) + $value * $value}]
+        }
+    }
+    set ranked {}
+    dict for {instance pair} $squares {
+        set low [expr {[dict exists $pair 10] ? sqrt([dict get $pair 10]) : 0.0}]
+        set high [expr {[dict exists $pair 10000] ? sqrt([dict get $pair 10000]) : 0.0}]
+        lappend ranked [list $instance $low $high [expr {$low * $low / 100.0 + $high * $high}]]
+    }
+    set lines {}
+    foreach entry [lrange [lsort -real -decreasing -index 3 $ranked] 0 7] {
+        lassign $entry instance low high
+        lappend lines [list $instance [number [expr {$low * 1e9}]] [number [expr {$high * 1e9}]]]
+    }
+    append text "\n"
+    append text [rst_table "Largest device densities at $corner (nV/sqrt(Hz))" {Device "10 Hz" "10 kHz"} $lines]
+}
 write_text [file join $root doc datasheet_noise.rst] $text
+
+# MISMATCH RECORDS
+# Rows on every sample give each sample's value; rows on a statistic give its bounds.
+
+set text ".. Typed out by gen/datasheet.tcl; edit the generator or rerun it, not this file.\n\n"
+set lines {}
+foreach name {inl_mismatch ptat_state_dac_mismatch rail_state_dac_mismatch} {
+    if {![dict exists $values $name]} {
+        fail "$run: no values of row $name"
+    }
+    set numbers {}
+    foreach entry [dict get $values $name] {
+        lassign $entry where value unit
+        if {[string match "*sample*" $where]} {
+            lappend numbers $value
+        }
+    }
+    if {[llength $numbers] == 0} {
+        fail "$run: row $name has no sample values"
+    }
+    set count [llength $numbers]
+    set mean [expr {[tcl::mathop::+ {*}$numbers] / double($count)}]
+    lappend lines [list $name $unit $count [number $mean] [number [tcl::mathfunc::min {*}$numbers]] [number [tcl::mathfunc::max {*}$numbers]]]
+}
+append text [rst_table "Rows under mismatch at tt, 30 fixed seeds" {Row Unit Values Mean Lowest Highest} $lines]
+set lines {}
+foreach name {setpoint_mismatch_code0 setpoint_mismatch_code63} {
+    if {![dict exists $values $name]} {
+        fail "$run: no values of row $name"
+    }
+    set bounds [lsort -real [lmap entry [dict get $values $name] {lindex $entry 1}]]
+    if {[llength $bounds] != 2} {
+        fail "$run: row $name has [llength $bounds] values, expected the two 3 sigma bounds"
+    }
+    lappend lines [list $name [number [lindex $bounds 0]] [number [lindex $bounds 1]]]
+}
+append text "\n"
+append text [rst_table "VOUT against its own V_REF under mismatch at tt, 30 fixed seeds (LSB)" {Row "Mean - 3 sigma" "Mean + 3 sigma"} $lines]
+write_text [file join $root doc datasheet_mismatch.rst] $text
 
 # MODEL PARAMETERS
 # model.params of the model bench at each corner: one "name = value" a line.
@@ -514,9 +592,9 @@ proc columns {path names} {
 
 proc plot {name title xlabel ylabel curves {extra ""}} {
     global root work
-    set script "set terminal pngcairo size 640,400 font 'sans,10' noenhanced\n"
+    set script "set terminal pngcairo size 640,460 font 'sans,10' noenhanced\n"
     append script "set output '[file join $root doc plots $name.png]'\n"
-    append script "set title '$title'\nset xlabel '$xlabel'\nset ylabel '$ylabel'\nset grid\nset key outside right\n$extra\n"
+    append script "set title '$title'\nset xlabel '$xlabel'\nset ylabel '$ylabel'\nset grid\nset key below\n$extra\n"
     set parts {}
     foreach {path legend style} $curves {
         lappend parts "'$path' using 1:2 with $style title '$legend'"
