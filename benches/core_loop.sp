@@ -40,7 +40,7 @@ vpc_trip pc_trip 0 2.1
 * with fast NMOS at -40 C, and KLU found no point at ss with best-case passives. With
 * them and KLU, Newton found a second, unstable point at ff with worst-case passives
 * (V_REF 0.84 V, loop gain 19), so the bench keeps Sparse.
-.nodeset v(vref)=1.04 v(vbe1)=0.7 v(pb)={vdd - 0.95}
+.nodeset v(vref)=1.04 v(vbe1)=0.7 v(pb)={vdd - 1.18}
 
 .control
 set num_threads=1

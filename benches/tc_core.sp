@@ -14,7 +14,7 @@ xstart vdd 0 vref pb pc bgr_startup
 * Without design values to start from, Newton needed gmin stepping at every
 * temperature of the extracted core (eleven minutes at tt in CI, 18 s with them). The
 * sweep starts hot, where they lie closest, as in the whole circuit's TC bench.
-.nodeset v(vref)=1.04 v(vbe1)=0.7 v(pb)={vdd - 0.95}
+.nodeset v(vref)=1.04 v(vbe1)=0.7 v(pb)={vdd - 1.18}
 
 .control
 save vref vbe1 vbe8

@@ -1,7 +1,7 @@
 .subckt hvrail VDD VSS VREF PB VRAIL
 
 * BIAS FROM THE CORE MIRROR
-xmb nb PB VDD VDD sg13_hv_pmos w=10.7u l=10u            ; 1 uA, a 1/15 copy of the core branch
+xmb nb PB VDD VDD sg13_hv_pmos w=2.65u l=10u            ; 1 uA, a 1/15 copy of the core branch
 xmnd nb nb VSS VSS sg13_hv_nmos w=2u l=10u              ; long diode for the tail and sink mirrors
 
 * REFERENCE FILTER
@@ -17,7 +17,7 @@ xcf FILT VSS cap_cmim w=36.5u l=36.5u                   ; 2 pF
 * 0 V and no latch resolves on a rail of a few hundred millivolts while VDD rises.
 * Once the core runs, a 1 uA copy of its branch pulls LK far over the 20 MOhm load and
 * xoff turns off.
-xcp LK PB VDD VDD sg13_hv_pmos w=10.7u l=10u            ; 1 uA, as xmb
+xcp LK PB VDD VDD sg13_hv_pmos w=2.65u l=10u            ; 1 uA, as xmb
 xrl1 LK l1 VSS rhigh w=0.5u l=169u b=19                 ; two 10 MOhm units
 xrl2 l1 VSS VSS rhigh w=0.5u l=169u b=19                ; as xrl1
 xoff gate LK VDD VDD sg13_hv_pmos w=1u l=1u             ; on while LK is low

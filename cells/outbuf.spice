@@ -1,7 +1,7 @@
 .subckt outbuf VDD VSS INP INN OUT PB PC
 
 * TAIL
-xmtail tail_mirror PB VDD VDD sg13_hv_pmos w=106.7u l=10u ng=5        ; 10 uA, two thirds of a core branch
+xmtail tail_mirror PB VDD VDD sg13_hv_pmos w=27u l=10u ng=2           ; 10 uA, two thirds of a core branch from one 10 um device
 xmtailc tail PC tail_mirror VDD sg13_hv_pmos w=26.7u l=2u ng=1         ; core cascode scaled to 10 uA
 
 * INPUT PAIR
@@ -14,7 +14,7 @@ xmnd diode diode VSS VSS sg13_hv_nmos w=20u l=10u ng=2                 ; L = 10 
 xmno first_out diode VSS VSS sg13_hv_nmos w=20u l=10u ng=2             ; matches xmnd
 
 * SECOND STAGE
-xmsrc out_mirror PB VDD VDD sg13_hv_pmos w=426.7u l=10u ng=20          ; 40 uA, 8/3 of a core branch
+xmsrc out_mirror PB VDD VDD sg13_hv_pmos w=108u l=10u ng=8            ; 40 uA, 8/3 of a core branch
 xmsrcc OUT PC out_mirror VDD sg13_hv_pmos w=106.7u l=2u ng=4           ; core cascode scaled to 40 uA
 xmout OUT first_out VSS VSS sg13_hv_nmos w=80u l=1u ng=8               ; weak inversion, 0.6 mS against 200 pF
 

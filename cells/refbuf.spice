@@ -1,7 +1,7 @@
 .subckt refbuf VDD VSS INP INN OUT PB PC
 
 * TAIL
-xmtail tail_mirror PB VDD VDD sg13_hv_pmos w=106.7u l=10u ng=5        ; 10 uA, two thirds of a core branch
+xmtail tail_mirror PB VDD VDD sg13_hv_pmos w=27u l=10u ng=2           ; 10 uA, two thirds of a core branch from one 10 um device
 xmtailc tail PC tail_mirror VDD sg13_hv_pmos w=26.7u l=2u ng=1         ; core cascode scaled to 10 uA
 
 * INPUT PAIR
@@ -14,7 +14,7 @@ xmnd diode diode VSS VSS sg13_hv_nmos w=20u l=10u ng=2                 ; L = 10 
 xmno first_out diode VSS VSS sg13_hv_nmos w=20u l=10u ng=2             ; matches xmnd
 
 * SECOND STAGE
-xmsrc out_mirror PB VDD VDD sg13_hv_pmos w=213.3u l=10u ng=10          ; 20 uA, 4/3 of a core branch
+xmsrc out_mirror PB VDD VDD sg13_hv_pmos w=54u l=10u ng=4             ; 20 uA, 4/3 of a core branch
 xmsrcc OUT PC out_mirror VDD sg13_hv_pmos w=53.3u l=2u ng=2            ; core cascode scaled to 20 uA
 xmout OUT first_out VSS VSS sg13_hv_nmos w=100u l=2u ng=4              ; near weak inversion, gm for the string's pole
 

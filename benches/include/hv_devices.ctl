@@ -5,32 +5,122 @@ set hv_worst = none
 let hv_v = vecmax(abs(v(xdut.pb) - v(vdd)))
 if hv_v > hv_vmax
   let hv_vmax = hv_v
-  set hv_worst = "xdut.xcore.xmpa vgs"
+  set hv_worst = "xdut.xcore.xmpa1 vgs"
 end
-let hv_v = vecmax(abs(v(xdut.xcore.da) - v(vdd)))
+let hv_v = vecmax(abs(v(xdut.xcore.a1) - v(vdd)))
 if hv_v > hv_vmax
   let hv_vmax = hv_v
-  set hv_worst = "xdut.xcore.xmpa vds"
+  set hv_worst = "xdut.xcore.xmpa1 vds"
+end
+let hv_v = vecmax(abs(v(xdut.pb) - v(xdut.xcore.a1)))
+if hv_v > hv_vmax
+  let hv_vmax = hv_v
+  set hv_worst = "xdut.xcore.xmpa2 vgs"
+end
+let hv_v = vecmax(abs(v(xdut.xcore.a2) - v(xdut.xcore.a1)))
+if hv_v > hv_vmax
+  let hv_vmax = hv_v
+  set hv_worst = "xdut.xcore.xmpa2 vds"
+end
+let hv_v = vecmax(abs(v(xdut.pb) - v(xdut.xcore.a2)))
+if hv_v > hv_vmax
+  let hv_vmax = hv_v
+  set hv_worst = "xdut.xcore.xmpa3 vgs"
+end
+let hv_v = vecmax(abs(v(xdut.xcore.a3) - v(xdut.xcore.a2)))
+if hv_v > hv_vmax
+  let hv_vmax = hv_v
+  set hv_worst = "xdut.xcore.xmpa3 vds"
+end
+let hv_v = vecmax(abs(v(xdut.pb) - v(xdut.xcore.a3)))
+if hv_v > hv_vmax
+  let hv_vmax = hv_v
+  set hv_worst = "xdut.xcore.xmpa4 vgs"
+end
+let hv_v = vecmax(abs(v(xdut.xcore.da) - v(xdut.xcore.a3)))
+if hv_v > hv_vmax
+  let hv_vmax = hv_v
+  set hv_worst = "xdut.xcore.xmpa4 vds"
 end
 let hv_v = vecmax(abs(v(xdut.pb) - v(vdd)))
 if hv_v > hv_vmax
   let hv_vmax = hv_v
-  set hv_worst = "xdut.xcore.xmpb vgs"
+  set hv_worst = "xdut.xcore.xmpb1 vgs"
 end
-let hv_v = vecmax(abs(v(xdut.xcore.db) - v(vdd)))
+let hv_v = vecmax(abs(v(xdut.xcore.b1) - v(vdd)))
 if hv_v > hv_vmax
   let hv_vmax = hv_v
-  set hv_worst = "xdut.xcore.xmpb vds"
+  set hv_worst = "xdut.xcore.xmpb1 vds"
+end
+let hv_v = vecmax(abs(v(xdut.pb) - v(xdut.xcore.b1)))
+if hv_v > hv_vmax
+  let hv_vmax = hv_v
+  set hv_worst = "xdut.xcore.xmpb2 vgs"
+end
+let hv_v = vecmax(abs(v(xdut.xcore.b2) - v(xdut.xcore.b1)))
+if hv_v > hv_vmax
+  let hv_vmax = hv_v
+  set hv_worst = "xdut.xcore.xmpb2 vds"
+end
+let hv_v = vecmax(abs(v(xdut.pb) - v(xdut.xcore.b2)))
+if hv_v > hv_vmax
+  let hv_vmax = hv_v
+  set hv_worst = "xdut.xcore.xmpb3 vgs"
+end
+let hv_v = vecmax(abs(v(xdut.xcore.b3) - v(xdut.xcore.b2)))
+if hv_v > hv_vmax
+  let hv_vmax = hv_v
+  set hv_worst = "xdut.xcore.xmpb3 vds"
+end
+let hv_v = vecmax(abs(v(xdut.pb) - v(xdut.xcore.b3)))
+if hv_v > hv_vmax
+  let hv_vmax = hv_v
+  set hv_worst = "xdut.xcore.xmpb4 vgs"
+end
+let hv_v = vecmax(abs(v(xdut.xcore.db) - v(xdut.xcore.b3)))
+if hv_v > hv_vmax
+  let hv_vmax = hv_v
+  set hv_worst = "xdut.xcore.xmpb4 vds"
 end
 let hv_v = vecmax(abs(v(xdut.pb) - v(vdd)))
 if hv_v > hv_vmax
   let hv_vmax = hv_v
-  set hv_worst = "xdut.xcore.xmpo vgs"
+  set hv_worst = "xdut.xcore.xmpo1 vgs"
 end
-let hv_v = vecmax(abs(v(xdut.xcore.do) - v(vdd)))
+let hv_v = vecmax(abs(v(xdut.xcore.o1) - v(vdd)))
 if hv_v > hv_vmax
   let hv_vmax = hv_v
-  set hv_worst = "xdut.xcore.xmpo vds"
+  set hv_worst = "xdut.xcore.xmpo1 vds"
+end
+let hv_v = vecmax(abs(v(xdut.pb) - v(xdut.xcore.o1)))
+if hv_v > hv_vmax
+  let hv_vmax = hv_v
+  set hv_worst = "xdut.xcore.xmpo2 vgs"
+end
+let hv_v = vecmax(abs(v(xdut.xcore.o2) - v(xdut.xcore.o1)))
+if hv_v > hv_vmax
+  let hv_vmax = hv_v
+  set hv_worst = "xdut.xcore.xmpo2 vds"
+end
+let hv_v = vecmax(abs(v(xdut.pb) - v(xdut.xcore.o2)))
+if hv_v > hv_vmax
+  let hv_vmax = hv_v
+  set hv_worst = "xdut.xcore.xmpo3 vgs"
+end
+let hv_v = vecmax(abs(v(xdut.xcore.o3) - v(xdut.xcore.o2)))
+if hv_v > hv_vmax
+  let hv_vmax = hv_v
+  set hv_worst = "xdut.xcore.xmpo3 vds"
+end
+let hv_v = vecmax(abs(v(xdut.pb) - v(xdut.xcore.o3)))
+if hv_v > hv_vmax
+  let hv_vmax = hv_v
+  set hv_worst = "xdut.xcore.xmpo4 vgs"
+end
+let hv_v = vecmax(abs(v(xdut.xcore.do) - v(xdut.xcore.o3)))
+if hv_v > hv_vmax
+  let hv_vmax = hv_v
+  set hv_worst = "xdut.xcore.xmpo4 vds"
 end
 let hv_v = vecmax(abs(v(xdut.pc) - v(xdut.xcore.da)))
 if hv_v > hv_vmax
