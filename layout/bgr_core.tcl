@@ -157,7 +157,7 @@ proc dummy {net} {
 }
 
 set rows {}
-set left 32.0
+set left 12.6
 
 # NPN ARRAY
 # Q1 (32), Q8 (256) and QO (16) in 16 rows of 19, point-symmetric about the centre,
@@ -209,7 +209,7 @@ set band [expr {$top + 1.2}]
 set yc [expr {$band + 7.3}]
 set x [mos_row nmos 12.5 2 $left $yc [concat [dummy VSS] \
     [fingers 2 sa NG 1] [fingers 2 sb PB 2] [fingers 2 sa NG 1] [dummy VSS]] NC VSS]
-set x [mos_row nmos 4 10 [expr {$x + 1.0}] $yc [concat [fingers 1 NC bx 1] [list {1 {PC bx}}]] NC VSS]
+set x [mos_row nmos 7 10 [expr {$x + 1.0}] $yc [concat [fingers 1 NC bx 1] [list {1 {PC bx}}]] NC VSS]
 
 # Substrate pnp: emitter pad on bx, base and collector rings strapped to VSS.
 set pnp_x [expr {$x + 1.5 + 4.6}]
@@ -323,69 +323,125 @@ foreach {col r net} {0 4 VREF 4 4 NR 11 4 VBE8 15 3 QO} {
 }
 set res_top [expr {$above + 4.5}]
 
-# NMOS PAIR
-# Two rows of single-finger units, ABBAABBAAB over BAABBAABBA, dummies at the ends.
+# NMOS PAIR AND PMOS BIAS
+# Four rows of single-finger units, each row the reverse of the one it faces across
+# the centre: ABBAABBAAB, BAABBAABBA, ABBAABBAAB, BAABBAABBA, dummies at the ends.
+# The cascode bias source and the PC diode sit in the space at the right of the first
+# two rows.
 set pair_a [list 1 {sa VBE1}]
 set pair_b [list 1 {sb NR}]
+set bias [list {13.5 {{1 {VDD NC}}} PB} {4.5 {{1 {PC VDD}}} PC}]
 set band [expr {max($res_top, $band + 15.0) + 1.2}]
-foreach pattern {ABBAABBAAB BAABBAABBA} {
-    set yc [expr {$band + 11.01}]
+foreach pattern {ABBAABBAAB BAABBAABBA ABBAABBAAB BAABBAABBA} side [concat $bias {{} {}}] {
+    set yc [expr {$band + 21.01}]
     set row_units [dummy VSS]
     foreach letter [split $pattern ""] {
         lappend row_units [expr {$letter eq "A" ? $pair_a : $pair_b}]
     }
-    mos_row nmos 20 10 $left $yc [concat $row_units [dummy VSS]] NG VSS
+    set x [mos_row nmos 40 10 $left $yc [concat $row_units [dummy VSS]] NG VSS]
+    if {$side ne ""} {
+        lassign $side w units gate
+        mos_row pmos $w 10 [expr {$x + 2.0}] $yc $units $gate VDD
+    }
     route_rows
-    set band [expr {$band + 22.02 + 1.0}]
+    set band [expr {$band + 42.02 + 1.0}]
 }
 
-# PMOS CASCODES AND BIAS
+# PMOS CASCODES
 set band [expr {$band + 1.5}]
-set yc [expr {$band + 11.36}]
-set x [mos_row pmos 20 2 $left $yc [concat [dummy VDD] [fingers 2 da NG 1] [fingers 2 db PB 1] \
-    [fingers 2 do VREF 1] [dummy VDD]] PC VDD]
-set x [mos_row pmos 13.325 10 [expr {$x + 1.3}] $yc [fingers 4 VDD NC 1] PB VDD]
-mos_row pmos 10 10 [expr {$x + 1.3}] $yc [list {1 {PC VDD}}] PC VDD
+set yc [expr {$band + 6.36}]
+mos_row pmos 10 2 $left $yc [concat [dummy VDD] [fingers 4 da NG 1] [fingers 4 db PB 1] \
+    [fingers 4 do VREF 1] [dummy VDD]] PC VDD
 route_rows
-set band [expr {$band + 22.72 - 0.1}]
+set band [expr {$band + 12.72 - 0.1}]
 
 # PMOS MIRROR
-# Two rows of two-finger units, ABOABO over OBAOBA, dummies at the ends.
-set mirror [dict create A [list 2 {VDD da VDD}] B [list 2 {VDD db VDD}] O [list 2 {VDD do VDD}]]
-foreach pattern {ABOABO OBAOBA} {
+# A chain is four single fingers in series, one of each 10 um unit of a device, and
+# each device has eight chains. Rows of three chains run ABO, BOA, OAB, ABO, then the
+# same reversed, chains and all, so each unit's fingers are point-symmetric about the
+# centre. Dummies at the ends.
+set chain [dict create A {VDD a1 a2 a3 da} B {VDD b1 b2 b3 db} O {VDD o1 o2 o3 do}]
+foreach pattern {ABO BOA OAB ABO OBA BAO AOB OBA} flip {0 0 0 0 1 1 1 1} {
     set yc [expr {$band + 11.36}]
     set row_units [dummy VDD]
-    foreach letter [split $pattern ""] { lappend row_units [dict get $mirror $letter] }
+    foreach letter [split $pattern ""] {
+        set strips [dict get $chain $letter]
+        if {$flip} { set strips [lreverse $strips] }
+        lappend row_units [list 4 $strips]
+    }
     mos_row pmos 20 10 $left $yc [concat $row_units [dummy VDD]] PB VDD
     route_rows
     set band [expr {$band + 22.72 - 0.1}]
 }
 
 # SPINE
-# One Metal4 bus for each net. Each track ends on its bus with a via.
-set x 1.0
-foreach net {VSS VDD VREF VBE1 VBE8 QO NR PB PC NG NC bx da db do sa sb} {
-    set width [expr {$net in {VSS VDD} ? 2.0 : 0.8}]
-    set bus($net) [expr {$x + $width / 2.0}]
-    set span($net) {}
-    set x [expr {$x + $width + 0.8}]
-}
-if {$x > $left - 1.0} { error "the spine reaches the devices" }
+# One Metal4 bus for each net, each track ending on its bus with a via. The ports and
+# the supplies run in a spine at the left edge. The inner nets take columns over the
+# left ends of the rows first, then the spine. Nets whose tracks lie apart in y share
+# a column, first-fit from the bottom.
+set spacing 1.0
+set ports {VSS VDD VREF VBE1 VBE8 PB PC}
 foreach {y net width} $tracks {
     if {$taps($y) eq ""} { continue }
-    set right [expr {[tcl::mathfunc::max {*}$taps($y)] + 0.15}]
-    rect m3 [expr {$bus($net) - 0.3}] [expr {$y - $width / 2.0}] $right [expr {$y + $width / 2.0}]
-    via via3 $bus($net) $y
-    lappend span($net) $y
+    lappend ys($net) $y
+    foreach x $taps($y) { lappend xs($net) $x }
 }
-foreach net [array names bus] {
-    if {$span($net) eq ""} { error "net $net has no track" }
-    set width [expr {$net in {VSS VDD} ? 2.0 : 0.8}]
-    set low [expr {[tcl::mathfunc::min {*}$span($net)] - 0.3}]
-    set high [expr {[tcl::mathfunc::max {*}$span($net)] + 0.3}]
-    rect m4 [expr {$bus($net) - $width / 2.0}] $low [expr {$bus($net) + $width / 2.0}] $high
-    if {$net in {VDD VSS VREF VBE1 VBE8 PB PC}} {
-        box values [grid [expr {$bus($net) - 0.1}]] [grid [expr {$high - 0.4}]] [grid [expr {$bus($net) + 0.1}]] [grid [expr {$high - 0.2}]]
+foreach net [array names ys] {
+    set low($net) [expr {[tcl::mathfunc::min {*}$ys($net)] - 0.3}]
+    set high($net) [expr {[tcl::mathfunc::max {*}$ys($net)] + 0.3}]
+}
+proc by_low {a b} {
+    global low
+    expr {$low($a) < $low($b) ? -1 : ($low($a) > $low($b) ? 1 : 0)}
+}
+
+# First free column of a list of column ends, a new one if none.
+proc fit {endsName net} {
+    upvar $endsName ends
+    global low high spacing
+    for {set k 0} {$k < [llength $ends]} {incr k} {
+        if {[lindex $ends $k] + $spacing < $low($net)} {
+            lset ends $k $high($net)
+            return $k
+        }
+    }
+    lappend ends $high($net)
+    return [expr {[llength $ends] - 1}]
+}
+
+set over_ends [lrepeat 9 -1e9]
+set power_ends {}
+set spine_ends {}
+foreach net [lsort -command by_low [array names ys]] {
+    if {$net in {VSS VDD}} {
+        set power($net) [fit power_ends $net]
+    } elseif {$net ni $ports && [set k [fit over_ends $net]] < 9} {
+        set bus($net) [expr {$left + 1.0 + 1.2 * $k}]
+    } else {
+        if {$net ni $ports} { set over_ends [lrange $over_ends 0 8] }
+        set column($net) [fit spine_ends $net]
+    }
+}
+set x 1.0
+foreach net [array names power] { set bus($net) [expr {$x + 1.0 + 2.6 * $power($net)}] }
+set x [expr {$x + 2.6 * [llength $power_ends]}]
+foreach net [array names column] { set bus($net) [expr {$x + 0.3 + 1.2 * $column($net)}] }
+set x [expr {$x + 1.2 * [llength $spine_ends]}]
+puts "spine: [format %.1f $x] um"
+if {$x > $left - 0.4} { error "the spine reaches the devices" }
+
+foreach {y net width} $tracks {
+    if {$taps($y) eq ""} { continue }
+    set low_x [expr {min($bus($net) - 0.3, [tcl::mathfunc::min {*}$taps($y)] - 0.15)}]
+    set high_x [expr {max($bus($net) + 0.3, [tcl::mathfunc::max {*}$taps($y)] + 0.15)}]
+    rect m3 $low_x [expr {$y - $width / 2.0}] $high_x [expr {$y + $width / 2.0}]
+    via via3 $bus($net) $y
+}
+foreach net [array names ys] {
+    set half [expr {$net in {VSS VDD} ? 1.0 : 0.3}]
+    rect m4 [expr {$bus($net) - $half}] $low($net) [expr {$bus($net) + $half}] $high($net)
+    if {$net in $ports} {
+        box values [grid [expr {$bus($net) - 0.1}]] [grid [expr {$high($net) - 0.4}]] [grid [expr {$bus($net) + 0.1}]] [grid [expr {$high($net) - 0.2}]]
         label $net c metal4
     }
 }
