@@ -22,6 +22,16 @@ let vout_final = vref_dc * 127 / 128
 let error_pct = abs(vout_300 - vout_final) / vout_final * 100
 let vref_settle_pct = abs(vref_300 - vref_dc) / vref_dc * 100
 print error_pct vref_settle_pct
+
+* CORE TURN-ON
+* The R1 branch current is read as the voltage across R1, since the extracted core's
+* devices are renumbered. Turn-on is when it first passes half its value at 300 us.
+let r1_volts = v(xdut.xcore.nr) - v(xdut.vbe8)
+meas tran r1_final find r1_volts at=300u
+let r1_half = r1_final / 2
+meas tran turn_on when r1_volts=$&r1_half rise=1
+let turn_on_us = turn_on * 1e6
+print turn_on_us
 set wr_singlescale
 set wr_vecnames
 wrdata startup.dat v(vdd) v(xdut.vref) v(vout)

@@ -1,12 +1,30 @@
 .subckt bgr_startup VDD VSS VREF PB PC
 
 * SENSE
-* The pull-up stack is gated by VREF, so no gate sees the full supply once the core runs.
-xmu1 KX VREF u1 VDD sg13_hv_pmos w=1u l=10u             ; four long devices: under 1 uA when VREF is up
-xmu2 u1 VREF u2 VDD sg13_hv_pmos w=1u l=10u
-xmu3 u2 VREF u3 VDD sg13_hv_pmos w=1u l=10u
-xmu4 u3 VREF VDD VDD sg13_hv_pmos w=1u l=10u
-xms KX VREF VSS VSS sg13_hv_nmos w=2u l=6u              ; trip centred in the cold window from V_BE + 50 mV to V_REF - 50 mV
+* The pull-up stack is gated from a quarter of VDD rather than from VREF, so no gate in it
+* sees more than three quarters of VDD, even when VDD is full before the core runs.
+xrd1 VDD d1 VSS rhigh w=0.5u l=100u                     ; 9 over 3 units put M at VDD/4, 1 uA at tt
+xrd2 d1 d2 VSS rhigh w=0.5u l=100u
+xrd3 d2 d3 VSS rhigh w=0.5u l=100u
+xrd4 d3 d4 VSS rhigh w=0.5u l=100u
+xrd5 d4 d5 VSS rhigh w=0.5u l=100u
+xrd6 d5 d6 VSS rhigh w=0.5u l=100u
+xrd7 d6 d7 VSS rhigh w=0.5u l=100u
+xrd8 d7 d8 VSS rhigh w=0.5u l=100u
+xrd9 d8 M VSS rhigh w=0.5u l=100u
+xrd10 M d10 VSS rhigh w=0.5u l=100u
+xrd11 d10 d11 VSS rhigh w=0.5u l=100u
+xrd12 d11 VSS VSS rhigh w=0.5u l=100u
+xmu1 KX M u1 VDD sg13_hv_pmos w=1u l=10u                ; four long devices: about 1 uA
+xmu2 u1 M u2 VDD sg13_hv_pmos w=1u l=10u
+xmu3 u2 M u3 VDD sg13_hv_pmos w=1u l=10u
+xmu4 u3 M VDD VDD sg13_hv_pmos w=1u l=10u
+
+* With the core off nothing draws current from KX, which then sits at VDD. The cascode
+* xmc holds the sense device's drain a threshold under PB, which the kick or the core
+* keeps a V_SG under VDD.
+xmc KX PB KS VSS sg13_hv_nmos w=1u l=1u                 ; cascode, full-swing gate so L above 0.6 um
+xms KS VREF VSS VSS sg13_hv_nmos w=2.2u l=6u            ; trip centred in the cold window from V_BE + 50 mV to V_REF - 50 mV
 
 * KICK
 * Each kick is a switch in series with rhigh, so it draws a few microamps however far KX

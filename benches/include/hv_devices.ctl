@@ -142,7 +142,7 @@ if hv_v > hv_vmax
   let hv_vmax = hv_v
   set hv_worst = "xdut.xcore.xmpcd vds"
 end
-let hv_v = vecmax(abs(v(xdut.vref) - v(xdut.xstart.u1)))
+let hv_v = vecmax(abs(v(xdut.xstart.m) - v(xdut.xstart.u1)))
 if hv_v > hv_vmax
   let hv_vmax = hv_v
   set hv_worst = "xdut.xstart.xmu1 vgs"
@@ -152,7 +152,7 @@ if hv_v > hv_vmax
   let hv_vmax = hv_v
   set hv_worst = "xdut.xstart.xmu1 vds"
 end
-let hv_v = vecmax(abs(v(xdut.vref) - v(xdut.xstart.u2)))
+let hv_v = vecmax(abs(v(xdut.xstart.m) - v(xdut.xstart.u2)))
 if hv_v > hv_vmax
   let hv_vmax = hv_v
   set hv_worst = "xdut.xstart.xmu2 vgs"
@@ -162,7 +162,7 @@ if hv_v > hv_vmax
   let hv_vmax = hv_v
   set hv_worst = "xdut.xstart.xmu2 vds"
 end
-let hv_v = vecmax(abs(v(xdut.vref) - v(xdut.xstart.u3)))
+let hv_v = vecmax(abs(v(xdut.xstart.m) - v(xdut.xstart.u3)))
 if hv_v > hv_vmax
   let hv_vmax = hv_v
   set hv_worst = "xdut.xstart.xmu3 vgs"
@@ -172,7 +172,7 @@ if hv_v > hv_vmax
   let hv_vmax = hv_v
   set hv_worst = "xdut.xstart.xmu3 vds"
 end
-let hv_v = vecmax(abs(v(xdut.vref) - v(vdd)))
+let hv_v = vecmax(abs(v(xdut.xstart.m) - v(vdd)))
 if hv_v > hv_vmax
   let hv_vmax = hv_v
   set hv_worst = "xdut.xstart.xmu4 vgs"
@@ -182,12 +182,22 @@ if hv_v > hv_vmax
   let hv_vmax = hv_v
   set hv_worst = "xdut.xstart.xmu4 vds"
 end
+let hv_v = vecmax(abs(v(xdut.pb) - v(xdut.xstart.ks)))
+if hv_v > hv_vmax
+  let hv_vmax = hv_v
+  set hv_worst = "xdut.xstart.xmc vgs"
+end
+let hv_v = vecmax(abs(v(xdut.xstart.kx) - v(xdut.xstart.ks)))
+if hv_v > hv_vmax
+  let hv_vmax = hv_v
+  set hv_worst = "xdut.xstart.xmc vds"
+end
 let hv_v = vecmax(abs(v(xdut.vref) - 0))
 if hv_v > hv_vmax
   let hv_vmax = hv_v
   set hv_worst = "xdut.xstart.xms vgs"
 end
-let hv_v = vecmax(abs(v(xdut.xstart.kx) - 0))
+let hv_v = vecmax(abs(v(xdut.xstart.ks) - 0))
 if hv_v > hv_vmax
   let hv_vmax = hv_v
   set hv_worst = "xdut.xstart.xms vds"
