@@ -2,15 +2,15 @@
 
 * CORE
 vsupply vdd 0 {vdd}
-xcore vdd 0 vref vbe1 vbe8 pb pc bgr_core
-xstart vdd 0 vref pb pc bgr_startup
+xcore vdd 0 vref vbe1 vbe8 pb pc ng bgr_core
+xstart vdd 0 vref pb pc ng bgr_startup
 
 * OPENED COPY
 * PB and VREF of a second core are held at the first one's values. Stepping PB then moves
 * the current the NMOS side returns (through the loop) and the current a mirror device
 * gives (the output leg, held at VREF); their ratio is the loop gain.
-xcore_open vdd 0 vref_open vbe1_open vbe8_open pb_open pc_open bgr_core
-xstart_open vdd 0 vref_open pb_open pc_open bgr_startup
+xcore_open vdd 0 vref_open vbe1_open vbe8_open pb_open pc_open ng_open bgr_core
+xstart_open vdd 0 vref_open pb_open pc_open ng_open bgr_startup
 vforce_pb pb_open 0 2.4
 vforce_ref vref_open 0 1.0
 
@@ -29,11 +29,12 @@ xr1_copy6 r1_c6 r1_c7 0 rppd w=2u l=3.3u
 xr1_copy7 r1_c7 0 0 rppd w=2u l=3.3u
 
 * TRIP POINT
-* A lone start-up cell with its sense input swept; its kick drains sit at the PB and PC levels.
-xstart_trip vdd 0 sense pb_trip pc_trip bgr_startup
+* A lone start-up cell with its sense input swept; its kicks end at the PB, PC and NG levels.
+xstart_trip vdd 0 sense pb_trip pc_trip ng_trip bgr_startup
 vsense sense 0 0
 vpb_trip pb_trip 0 2.4
 vpc_trip pc_trip 0 2.1
+vng_trip ng_trip 0 1.4
 
 * STARTING POINT
 * Design values of the running core. Without them Sparse took minutes of gmin stepping
@@ -47,6 +48,7 @@ set num_threads=1
 op
 let pb_dc = v(pb)
 let pc_dc = v(pc)
+let ng_dc = v(ng)
 let vref_dc = v(vref)
 let vbe_max = max(v(vbe1), v(xcore.qo))
 let r1_ohm = v(r1_top) / 10u
@@ -59,6 +61,7 @@ alter vforce_pb dc = op1.pb_dc
 alter vforce_ref dc = op1.vref_dc
 alter vpb_trip dc = op1.pb_dc
 alter vpc_trip dc = op1.pc_dc
+alter vng_trip dc = op1.ng_dc
 let low = op1.pb_dc - 2m
 let high = op1.pb_dc + 2m
 dc vforce_pb $&low $&high 1m

@@ -5,8 +5,8 @@ vdd vdd 0 {vdd}
 vddl vddl 0 {vddl}
 
 * CORE AND RAIL
-xcore vdd 0 vref vbe1 vbe8 pb pc bgr_core
-xstart vdd 0 vref pb pc bgr_startup
+xcore vdd 0 vref vbe1 vbe8 pb pc ng bgr_core
+xstart vdd 0 vref pb pc ng bgr_startup
 vsense vdd vdd_rail 0
 xrail vdd_rail 0 vref pb vrail hvrail
 xdetect vrail vddl 0 hold vddl_detect

@@ -6,8 +6,8 @@ vdd vdd 0 {vdd}
 vddl vddl 0 pwl(0 {vddl} 8u {vddl} 9u 0)
 
 * CORE
-xcore vdd 0 vref vbe1 vbe8 pb pc bgr_core
-xstart vdd 0 vref pb pc bgr_startup
+xcore vdd 0 vref vbe1 vbe8 pb pc ng bgr_core
+xstart vdd 0 vref pb pc ng bgr_startup
 
 * RAIL AND DETECTOR
 xrail vdd 0 vref pb vrail hvrail

@@ -3,8 +3,8 @@
 vdd vdd 0 {vdd}
 
 * BIAS AND REFERENCE
-xcore vdd 0 vref vbe1 vbe8 pb pc bgr_core
-xstart vdd 0 vref pb pc bgr_startup
+xcore vdd 0 vref vbe1 vbe8 pb pc ng bgr_core
+xstart vdd 0 vref pb pc ng bgr_startup
 xfilter vref inp 0 noise_filter
 
 * BUFFER AND LOAD

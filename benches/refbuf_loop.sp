@@ -2,8 +2,8 @@
 vdd vdd 0 {vdd}
 
 * BIAS AND REFERENCE
-xcore vdd 0 vref vbe1 vbe8 pb pc bgr_core
-xstart vdd 0 vref pb pc bgr_startup
+xcore vdd 0 vref vbe1 vbe8 pb pc ng bgr_core
+xstart vdd 0 vref pb pc ng bgr_startup
 
 * BUFFER AND LOAD
 * The loop is broken between out and inn by vloop. The tree's junction capacitance is lumped at the top tap.

@@ -7,8 +7,8 @@ vsupply vdd 0 {vdd}
 .include cells/bgr_startup.spice
 
 * CORE
-xcore vdd 0 vref vbe1 vbe8 pb pc bgr_core
-xstart vdd 0 vref pb pc bgr_startup
+xcore vdd 0 vref vbe1 vbe8 pb pc ng bgr_core
+xstart vdd 0 vref pb pc ng bgr_startup
 
 * STARTING POINT
 * Without design values to start from, Newton needed gmin stepping at every

@@ -24,7 +24,7 @@ aout [code5_d code4_d code3_d code2_d code1_d code0_d en3_d en2_d en1_d en0_d]
 
 .control
 set num_threads=1
-save all @n.xdut.xstart.xmk.nsg13_hv_nmos[ids] @n.xdut.xstart.xmkc.nsg13_hv_nmos[ids]
+save all @n.xdut.xstart.xmk.nsg13_hv_nmos[ids] @n.xdut.xstart.xmkc.nsg13_hv_nmos[ids] @n.xdut.xstart.xmkg.nsg13_hv_nmos[ids]
 
 * T = 0 POINT
 * Newton is skipped, because the powered-down device beside the running copy defeats it
@@ -67,7 +67,7 @@ meas tran node_vbe1 find v(xdut.vbe1) at=1349u
 * ratio to the resting value is used. Code changes disturb V_REF as well, so the V_REF
 * deviation is also taken over the three core-channel steps alone.
 let branch = v(xdut.xcore.nr) - v(xdut.vbe8)
-let kick = @n.xdut.xstart.xmk.nsg13_hv_nmos[ids] + @n.xdut.xstart.xmkc.nsg13_hv_nmos[ids]
+let kick = @n.xdut.xstart.xmk.nsg13_hv_nmos[ids] + @n.xdut.xstart.xmkc.nsg13_hv_nmos[ids] + @n.xdut.xstart.xmkg.nsg13_hv_nmos[ids]
 meas tran branch_rest find branch at=249u
 meas tran branch_low min branch from=200u to=1350u
 meas tran vref_low min v(xdut.vref) from=200u to=1350u

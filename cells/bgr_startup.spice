@@ -1,8 +1,8 @@
-.subckt bgr_startup VDD VSS VREF PB PC
+.subckt bgr_startup VDD VSS VREF PB PC NG
 
 * SENSE
 * The pull-up stack is gated from a quarter of VDD rather than from VREF, so no gate in it
-* sees more than three quarters of VDD, even when VDD is full before the core runs.
+* sees much more than three quarters of VDD, even when VDD is full before the core runs.
 xrd1 VDD d1 VSS rhigh w=0.5u l=100u                     ; 9 over 3 units put M at VDD/4, 1 uA at tt
 xrd2 d1 d2 VSS rhigh w=0.5u l=100u
 xrd3 d2 d3 VSS rhigh w=0.5u l=100u
@@ -47,4 +47,11 @@ xrkc3 kc2 kc3 VSS rhigh w=0.5u l=100u
 xrkc4 kc3 kc4 VSS rhigh w=0.5u l=100u
 xrkc5 kc4 kc5 VSS rhigh w=0.5u l=100u
 xrkc6 kc5 VSS VSS rhigh w=0.5u l=100u
+
+* With the pair four times wider, the mirror's copy of the kick alone brought the core up
+* 37 us later at ss_cold, so a third kick charges NG from VDD. At low supply the
+* follower's threshold, raised by its source sitting well above the substrate, bounds it
+* more than the resistor does.
+xmkg VDD KX kg VSS sg13_hv_nmos w=1u l=1u               ; follower switch, full-swing gate so L above 0.6 um
+xrkg kg NG VSS rhigh w=0.5u l=100u                      ; 270 kOhm, 6 uA at most, at ff_hot after a 10 us ramp
 .ends bgr_startup

@@ -295,7 +295,7 @@ proc simulate::core_deck {path header netlist sweep {nominal 1}} {
     variable root
     set text [deck_head "bgr_core transistors with their start-up" $header]
     append text ".include \"$netlist\"\n.include \"[file join $root cells bgr_startup.spice]\"\n"
-    append text "vsupply vdd 0 {vdd}\nxcore vdd 0 vref vbe1 vbe8 pb pc bgr_core\nxstart vdd 0 vref pb pc bgr_startup\n"
+    append text "vsupply vdd 0 {vdd}\nxcore vdd 0 vref vbe1 vbe8 pb pc ng bgr_core\nxstart vdd 0 vref pb pc ng bgr_startup\n"
     append text ".nodeset v(vref)=1.04 v(vbe1)=0.7 v(pb)={vdd - 0.95}\n"
     append text ".control\nsave vref vbe1 vbe8\n$sweep\n"
     append text "set wr_singlescale\nset wr_vecnames\nwrdata [file rootname [file tail $path]].dat vref vbe1 vbe8\n"

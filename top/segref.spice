@@ -1,8 +1,8 @@
 .subckt segref VDD VDDL VSS CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 EN0 EN1 EN2 EN3 VOUT TPIN
 
 * REFERENCE
-xcore VDD VSS VREF VBE1 VBE8 PB PC bgr_core
-xstart VDD VSS VREF PB PC bgr_startup
+xcore VDD VSS VREF VBE1 VBE8 PB PC NG bgr_core
+xstart VDD VSS VREF PB PC NG bgr_startup
 
 * SETPOINT CHAIN
 * Both unit-gain loops close here, so a loop bench can open them.

@@ -127,7 +127,7 @@ if hv_v > hv_vmax
   let hv_vmax = hv_v
   set hv_worst = "xdut.xcore.xmpca vgs"
 end
-let hv_v = vecmax(abs(v(xdut.xcore.ng) - v(xdut.xcore.da)))
+let hv_v = vecmax(abs(v(xdut.ng) - v(xdut.xcore.da)))
 if hv_v > hv_vmax
   let hv_vmax = hv_v
   set hv_worst = "xdut.xcore.xmpca vds"
@@ -152,7 +152,7 @@ if hv_v > hv_vmax
   let hv_vmax = hv_v
   set hv_worst = "xdut.xcore.xmpco vds"
 end
-let hv_v = vecmax(abs(v(xdut.xcore.ng) - v(xdut.vbe1)))
+let hv_v = vecmax(abs(v(xdut.ng) - v(xdut.vbe1)))
 if hv_v > hv_vmax
   let hv_vmax = hv_v
   set hv_worst = "xdut.xcore.xmna vgs"
@@ -162,7 +162,7 @@ if hv_v > hv_vmax
   let hv_vmax = hv_v
   set hv_worst = "xdut.xcore.xmna vds"
 end
-let hv_v = vecmax(abs(v(xdut.xcore.ng) - v(xdut.xcore.nr)))
+let hv_v = vecmax(abs(v(xdut.ng) - v(xdut.xcore.nr)))
 if hv_v > hv_vmax
   let hv_vmax = hv_v
   set hv_worst = "xdut.xcore.xmnb vgs"
@@ -177,7 +177,7 @@ if hv_v > hv_vmax
   let hv_vmax = hv_v
   set hv_worst = "xdut.xcore.xmnca vgs"
 end
-let hv_v = vecmax(abs(v(xdut.xcore.ng) - v(xdut.xcore.sa)))
+let hv_v = vecmax(abs(v(xdut.ng) - v(xdut.xcore.sa)))
 if hv_v > hv_vmax
   let hv_vmax = hv_v
   set hv_worst = "xdut.xcore.xmnca vds"
@@ -311,6 +311,16 @@ let hv_v = vecmax(abs(v(xdut.pc) - v(xdut.xstart.kc)))
 if hv_v > hv_vmax
   let hv_vmax = hv_v
   set hv_worst = "xdut.xstart.xmkc vds"
+end
+let hv_v = vecmax(abs(v(xdut.xstart.kx) - v(xdut.xstart.kg)))
+if hv_v > hv_vmax
+  let hv_vmax = hv_v
+  set hv_worst = "xdut.xstart.xmkg vgs"
+end
+let hv_v = vecmax(abs(v(vdd) - v(xdut.xstart.kg)))
+if hv_v > hv_vmax
+  let hv_vmax = hv_v
+  set hv_worst = "xdut.xstart.xmkg vds"
 end
 let hv_v = vecmax(abs(v(xdut.pb) - v(vdd)))
 if hv_v > hv_vmax

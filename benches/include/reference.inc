@@ -3,8 +3,8 @@
 vsupply vdd 0 {vdd}
 
 * REFERENCE
-xcore vdd 0 vref vbe1 vbe8 pb pc bgr_core
-xstart vdd 0 vref pb pc bgr_startup
+xcore vdd 0 vref vbe1 vbe8 pb pc ng bgr_core
+xstart vdd 0 vref pb pc ng bgr_startup
 xwire_vref vref 0 cparasitic c=40f
 xwire_pb pb 0 cparasitic c=50f
 xwire_pc pc 0 cparasitic c=30f
