@@ -69,6 +69,11 @@ let loop_gain = gain[2]
 print loop_gain
 
 * START-UP TRIP
+* The opened copy goes back to its starting values first. Held at the running point, it
+* sent the sweep's first point into over 15 minutes of gmin stepping with the extracted
+* core at -40 C.
+alter vforce_pb dc = 2.4
+alter vforce_ref dc = 1.0
 dc vsense 0.4 1.2 4m
 let kick_off = v(xstart_trip.kx) - v(vdd) / 2
 meas dc trip_v when kick_off=0 fall=1
