@@ -380,7 +380,7 @@ foreach pattern {ABO BOA OAB ABO OBA BAO AOB OBA} flip {0 0 0 0 1 1 1 1} {
 # left ends of the rows first, then the spine. Nets whose tracks lie apart in y share
 # a column, first-fit from the bottom.
 set spacing 1.0
-set ports {VSS VDD VREF VBE1 VBE8 PB PC}
+set ports {VSS VDD VREF VBE1 VBE8 PB PC NG}
 foreach {y net width} $tracks {
     if {$taps($y) eq ""} { continue }
     lappend ys($net) $y
