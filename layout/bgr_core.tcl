@@ -157,7 +157,7 @@ proc dummy {net} {
 }
 
 set rows {}
-set left 12.6
+set left 13.8
 
 # NPN ARRAY
 # Q1 (32), Q8 (256) and QO (16) in 16 rows of 19, point-symmetric about the centre,
