@@ -4,8 +4,8 @@
 * SUPPLY AND BIAS
 * The core biases the output buffer, whose input loads the filter node.
 vsupply vdd 0 {vdd}
-xcore vdd 0 vref vbe1 vbe8 pb pc bgr_core
-xstart vdd 0 vref pb pc bgr_startup
+xcore vdd 0 vref vbe1 vbe8 pb pc ng bgr_core
+xstart vdd 0 vref pb pc ng bgr_startup
 
 * STRING TOP
 * A 1 % step 5 us in. The reference buffer's closed-loop output resistance is a few
