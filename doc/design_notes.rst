@@ -505,3 +505,76 @@ gives its figure there and at the three locked corners:
 - startup stopped on "timestep too small" with slow NMOS and fast PMOS at -40 C and
   3.6 V, as the rail rose. It now runs at first-order Gear, as late_vddl does, with
   the same figures at the three corners.
+
+Core for lower flicker noise
+----------------------------
+
+The NMOS pair is four times wider at L = 10 um, and the mirror and the output leg are
+each four 10 um units in series at the old width, since the hv models stop at 10 um.
+The output noise at tt fell from 32.99 to 25.05 uVrms with this change alone (noise
+bench on the extracted core, before the filter and output-buffer changes). What had
+to be mended on the way:
+
+- With the old 10 um PC diode the series stack got only 0.29 V and its bottom unit sat
+  in triode (V_DS 0.12 V against a V_DSsat of 0.23 V). The PC diode is now 4.5 um
+  wide. The stack gets 0.49, 0.37 and 0.70 V at tt, ss_cold and ff_hot, with 0.09,
+  0.06 and 0.14 V of margin on its bottom unit.
+- The wider pair lowered NG by 0.09 to 0.12 V, which took V_DS from the NMOS
+  cascodes. The cascode-bias devices xmnb1 and xmnb2 went from 4 to 7 um, which
+  lowers NC by 0.13 V. The pair keeps 0.21 to 0.27 V of margin. The cascode xmnca sits
+  0.015 V into triode at ff_hot, as it did by 0.04 V before.
+- The stack's lower units carry body effect, their threshold rising from 0.69 to
+  0.77 V down the stack, so the stack gives 0.927 of the current of an ideal 40 um
+  device at every corner. The copies of PB in the buffers and the rail are single
+  10 um devices at 0.253 of their old widths, and track the core branch within 0.1 %.
+- The core_loop bench stalled for over 15 minutes in gmin stepping at -40 C on the
+  extraction, because the opened copy still sat at the running point when the trip
+  sweep began. Its sources now return to 2.4 V and 1.0 V before the sweep, and each
+  run takes 22 to 85 s.
+- A headroom sweep (the supply at which V_REF first moves by 0.1 %) gave 1.16, 0.825
+  and 1.47 V at tt, ss_cold and ff_hot on a private deck of the extracted core, against
+  0.915 V at ss_cold for the old core. It binds on the cascode-bias branch. As a bench
+  it took 695 s at ss_cold with Sparse and stopped with KLU, so it is not a row.
+- The first placement came to 98,600 um2. Shared spine columns and Metal4 buses over
+  the rows' dummies brought it to 86,450 um2, and the NG port's spine bus and label to
+  87,088 um2.
+
+Start-up through a fast ramp
+----------------------------
+
+On a 10 us supply ramp nothing draws current from the sense node KX while the core is
+off, so KX sat at VDD: 3.61 V drain-source on xms at ff_hot, and 3.46 V gate-source on
+the VREF-gated pull-up with VREF still at 0 V. The pull-up stack's gates now come from
+a quarter of VDD through an rhigh divider, and xms sits behind a cascode whose gate is
+on PB. Every start-up device stays under 2.9 V on the fast ramp, and the trip rows
+moved by under 3 mV.
+
+A first attempt used an rhigh pull-up. At ff_hot its current of VDD/R does not fall
+as VREF rises, xms could barely sink it, and KX sat at 0.62 V with the core running.
+The kick switches then leaked 280 nA and V_REF rose by 10.7 mV. The reference copy
+moved by the same amount, so the state rows did not see it. A saturated PMOS pull-up
+replaced it, whose current falls when hot, which suits the trip window.
+
+With second-order Gear the setpoint bench, now on the 10 us ramp, stopped at 14.3 us
+at ff_hot on "timestep too small" in a core npn as KX fell at the trip. A first-order
+run over the same stretch shows a smooth trajectory, so the bench runs first order,
+as the startup bench already did.
+
+Start-up of the wider pair
+--------------------------
+
+On a deck of the core and start-up with their block loads, the wider pair moved the
+core's turn-on at ss_cold (the R1 branch current passing half its final value) from
+89.0 to 126.4 us. A second bounded kick now charges the pair's gate node NG from VDD
+through a follower gated by KX and 270 kOhm of rhigh. With 1.1, 0.54 and 0.27 MOhm it
+gave 104.8, 99.9 and 95.9 us on the schematic, and a wider follower did not help. The
+follower's source sits well above the substrate, so its threshold holds NG about 1.1 V
+under KX at ss_cold. The startup bench on the extracted core reads 98.5 us at ss_cold
+against the row's 99 us (89.1 us before the pair grew, plus 10 us), which leaves half
+a microsecond. A PMOS-sourced kick would reach further but needs an inverted KX with
+its own protection, and is not built.
+
+Before the second kick, the startup bench at ss_cold on the extraction of the wider
+core did not finish: it hit signoff's 30-minute limit, and a copy run by hand was still
+in its operating-point search at 43 minutes. The same deck with the core's extracted
+capacitors removed ran in 332 s. With the second kick the bench runs in about 400 s.
