@@ -3082,6 +3082,86 @@ if hv_v > hv_vmax
   let hv_vmax = hv_v
   set hv_worst = "xdut.xrail.xml1 vds"
 end
+let hv_v = vecmax(abs(v(xdut.xrail.nb) - 0))
+if hv_v > hv_vmax
+  let hv_vmax = hv_v
+  set hv_worst = "xdut.xrail.xct vgs"
+end
+let hv_v = vecmax(abs(v(xdut.xrail.ctail) - 0))
+if hv_v > hv_vmax
+  let hv_vmax = hv_v
+  set hv_worst = "xdut.xrail.xct vds"
+end
+let hv_v = vecmax(abs(v(xdut.xrail.fb) - v(xdut.xrail.ctail)))
+if hv_v > hv_vmax
+  let hv_vmax = hv_v
+  set hv_worst = "xdut.xrail.xc1 vgs"
+end
+let hv_v = vecmax(abs(v(xdut.xrail.c1) - v(xdut.xrail.ctail)))
+if hv_v > hv_vmax
+  let hv_vmax = hv_v
+  set hv_worst = "xdut.xrail.xc1 vds"
+end
+let hv_v = vecmax(abs(v(xdut.xrail.trip) - v(xdut.xrail.c1)))
+if hv_v > hv_vmax
+  let hv_vmax = hv_v
+  set hv_worst = "xdut.xrail.xcd vgs"
+end
+let hv_v = vecmax(abs(v(xdut.xrail.trip) - v(xdut.xrail.c1)))
+if hv_v > hv_vmax
+  let hv_vmax = hv_v
+  set hv_worst = "xdut.xrail.xcd vds"
+end
+let hv_v = vecmax(abs(v(xdut.xrail.filt) - v(xdut.xrail.ctail)))
+if hv_v > hv_vmax
+  let hv_vmax = hv_v
+  set hv_worst = "xdut.xrail.xc2 vgs"
+end
+let hv_v = vecmax(abs(v(xdut.xrail.cm) - v(xdut.xrail.ctail)))
+if hv_v > hv_vmax
+  let hv_vmax = hv_v
+  set hv_worst = "xdut.xrail.xc2 vds"
+end
+let hv_v = vecmax(abs(v(xdut.xrail.cm) - v(vdd)))
+if hv_v > hv_vmax
+  let hv_vmax = hv_v
+  set hv_worst = "xdut.xrail.xcm1 vgs"
+end
+let hv_v = vecmax(abs(v(xdut.xrail.cm) - v(vdd)))
+if hv_v > hv_vmax
+  let hv_vmax = hv_v
+  set hv_worst = "xdut.xrail.xcm1 vds"
+end
+let hv_v = vecmax(abs(v(xdut.xrail.cm) - v(vdd)))
+if hv_v > hv_vmax
+  let hv_vmax = hv_v
+  set hv_worst = "xdut.xrail.xcm2 vgs"
+end
+let hv_v = vecmax(abs(v(xdut.xrail.trip) - v(vdd)))
+if hv_v > hv_vmax
+  let hv_vmax = hv_v
+  set hv_worst = "xdut.xrail.xcm2 vds"
+end
+let hv_v = vecmax(abs(v(xdut.xrail.gate) - v(vdd)))
+if hv_v > hv_vmax
+  let hv_vmax = hv_v
+  set hv_worst = "xdut.xrail.xpr vgs"
+end
+let hv_v = vecmax(abs(v(xdut.xrail.lift) - v(vdd)))
+if hv_v > hv_vmax
+  let hv_vmax = hv_v
+  set hv_worst = "xdut.xrail.xpr vds"
+end
+let hv_v = vecmax(abs(v(xdut.xrail.trip) - v(xdut.xrail.lift)))
+if hv_v > hv_vmax
+  let hv_vmax = hv_v
+  set hv_worst = "xdut.xrail.xpu vgs"
+end
+let hv_v = vecmax(abs(v(xdut.xrail.gate) - v(xdut.xrail.lift)))
+if hv_v > hv_vmax
+  let hv_vmax = hv_v
+  set hv_worst = "xdut.xrail.xpu vds"
+end
 let hv_v = vecmax(abs(v(xdut.xrail.gate) - v(vdd)))
 if hv_v > hv_vmax
   let hv_vmax = hv_v

@@ -92,6 +92,86 @@ if hv_v > hv_vmax
   let hv_vmax = hv_v
   set hv_worst = "xrail.xml1 vds"
 end
+let hv_v = vecmax(abs(v(xrail.nb) - 0))
+if hv_v > hv_vmax
+  let hv_vmax = hv_v
+  set hv_worst = "xrail.xct vgs"
+end
+let hv_v = vecmax(abs(v(xrail.ctail) - 0))
+if hv_v > hv_vmax
+  let hv_vmax = hv_v
+  set hv_worst = "xrail.xct vds"
+end
+let hv_v = vecmax(abs(v(xrail.fb) - v(xrail.ctail)))
+if hv_v > hv_vmax
+  let hv_vmax = hv_v
+  set hv_worst = "xrail.xc1 vgs"
+end
+let hv_v = vecmax(abs(v(xrail.c1) - v(xrail.ctail)))
+if hv_v > hv_vmax
+  let hv_vmax = hv_v
+  set hv_worst = "xrail.xc1 vds"
+end
+let hv_v = vecmax(abs(v(xrail.trip) - v(xrail.c1)))
+if hv_v > hv_vmax
+  let hv_vmax = hv_v
+  set hv_worst = "xrail.xcd vgs"
+end
+let hv_v = vecmax(abs(v(xrail.trip) - v(xrail.c1)))
+if hv_v > hv_vmax
+  let hv_vmax = hv_v
+  set hv_worst = "xrail.xcd vds"
+end
+let hv_v = vecmax(abs(v(xrail.filt) - v(xrail.ctail)))
+if hv_v > hv_vmax
+  let hv_vmax = hv_v
+  set hv_worst = "xrail.xc2 vgs"
+end
+let hv_v = vecmax(abs(v(xrail.cm) - v(xrail.ctail)))
+if hv_v > hv_vmax
+  let hv_vmax = hv_v
+  set hv_worst = "xrail.xc2 vds"
+end
+let hv_v = vecmax(abs(v(xrail.cm) - v(vdd_rail)))
+if hv_v > hv_vmax
+  let hv_vmax = hv_v
+  set hv_worst = "xrail.xcm1 vgs"
+end
+let hv_v = vecmax(abs(v(xrail.cm) - v(vdd_rail)))
+if hv_v > hv_vmax
+  let hv_vmax = hv_v
+  set hv_worst = "xrail.xcm1 vds"
+end
+let hv_v = vecmax(abs(v(xrail.cm) - v(vdd_rail)))
+if hv_v > hv_vmax
+  let hv_vmax = hv_v
+  set hv_worst = "xrail.xcm2 vgs"
+end
+let hv_v = vecmax(abs(v(xrail.trip) - v(vdd_rail)))
+if hv_v > hv_vmax
+  let hv_vmax = hv_v
+  set hv_worst = "xrail.xcm2 vds"
+end
+let hv_v = vecmax(abs(v(xrail.gate) - v(vdd_rail)))
+if hv_v > hv_vmax
+  let hv_vmax = hv_v
+  set hv_worst = "xrail.xpr vgs"
+end
+let hv_v = vecmax(abs(v(xrail.lift) - v(vdd_rail)))
+if hv_v > hv_vmax
+  let hv_vmax = hv_v
+  set hv_worst = "xrail.xpr vds"
+end
+let hv_v = vecmax(abs(v(xrail.trip) - v(xrail.lift)))
+if hv_v > hv_vmax
+  let hv_vmax = hv_v
+  set hv_worst = "xrail.xpu vgs"
+end
+let hv_v = vecmax(abs(v(xrail.gate) - v(xrail.lift)))
+if hv_v > hv_vmax
+  let hv_vmax = hv_v
+  set hv_worst = "xrail.xpu vds"
+end
 let hv_v = vecmax(abs(v(xrail.gate) - v(vdd_rail)))
 if hv_v > hv_vmax
   let hv_vmax = hv_v
@@ -421,6 +501,86 @@ let hv_v = vecmax(abs(v(xrail_sink.gate) - v(vdd)))
 if hv_v > hv_vmax
   let hv_vmax = hv_v
   set hv_worst = "xrail_sink.xml1 vds"
+end
+let hv_v = vecmax(abs(v(xrail_sink.nb) - 0))
+if hv_v > hv_vmax
+  let hv_vmax = hv_v
+  set hv_worst = "xrail_sink.xct vgs"
+end
+let hv_v = vecmax(abs(v(xrail_sink.ctail) - 0))
+if hv_v > hv_vmax
+  let hv_vmax = hv_v
+  set hv_worst = "xrail_sink.xct vds"
+end
+let hv_v = vecmax(abs(v(xrail_sink.fb) - v(xrail_sink.ctail)))
+if hv_v > hv_vmax
+  let hv_vmax = hv_v
+  set hv_worst = "xrail_sink.xc1 vgs"
+end
+let hv_v = vecmax(abs(v(xrail_sink.c1) - v(xrail_sink.ctail)))
+if hv_v > hv_vmax
+  let hv_vmax = hv_v
+  set hv_worst = "xrail_sink.xc1 vds"
+end
+let hv_v = vecmax(abs(v(xrail_sink.trip) - v(xrail_sink.c1)))
+if hv_v > hv_vmax
+  let hv_vmax = hv_v
+  set hv_worst = "xrail_sink.xcd vgs"
+end
+let hv_v = vecmax(abs(v(xrail_sink.trip) - v(xrail_sink.c1)))
+if hv_v > hv_vmax
+  let hv_vmax = hv_v
+  set hv_worst = "xrail_sink.xcd vds"
+end
+let hv_v = vecmax(abs(v(xrail_sink.filt) - v(xrail_sink.ctail)))
+if hv_v > hv_vmax
+  let hv_vmax = hv_v
+  set hv_worst = "xrail_sink.xc2 vgs"
+end
+let hv_v = vecmax(abs(v(xrail_sink.cm) - v(xrail_sink.ctail)))
+if hv_v > hv_vmax
+  let hv_vmax = hv_v
+  set hv_worst = "xrail_sink.xc2 vds"
+end
+let hv_v = vecmax(abs(v(xrail_sink.cm) - v(vdd)))
+if hv_v > hv_vmax
+  let hv_vmax = hv_v
+  set hv_worst = "xrail_sink.xcm1 vgs"
+end
+let hv_v = vecmax(abs(v(xrail_sink.cm) - v(vdd)))
+if hv_v > hv_vmax
+  let hv_vmax = hv_v
+  set hv_worst = "xrail_sink.xcm1 vds"
+end
+let hv_v = vecmax(abs(v(xrail_sink.cm) - v(vdd)))
+if hv_v > hv_vmax
+  let hv_vmax = hv_v
+  set hv_worst = "xrail_sink.xcm2 vgs"
+end
+let hv_v = vecmax(abs(v(xrail_sink.trip) - v(vdd)))
+if hv_v > hv_vmax
+  let hv_vmax = hv_v
+  set hv_worst = "xrail_sink.xcm2 vds"
+end
+let hv_v = vecmax(abs(v(xrail_sink.gate) - v(vdd)))
+if hv_v > hv_vmax
+  let hv_vmax = hv_v
+  set hv_worst = "xrail_sink.xpr vgs"
+end
+let hv_v = vecmax(abs(v(xrail_sink.lift) - v(vdd)))
+if hv_v > hv_vmax
+  let hv_vmax = hv_v
+  set hv_worst = "xrail_sink.xpr vds"
+end
+let hv_v = vecmax(abs(v(xrail_sink.trip) - v(xrail_sink.lift)))
+if hv_v > hv_vmax
+  let hv_vmax = hv_v
+  set hv_worst = "xrail_sink.xpu vgs"
+end
+let hv_v = vecmax(abs(v(xrail_sink.gate) - v(xrail_sink.lift)))
+if hv_v > hv_vmax
+  let hv_vmax = hv_v
+  set hv_worst = "xrail_sink.xpu vds"
 end
 let hv_v = vecmax(abs(v(xrail_sink.gate) - v(vdd)))
 if hv_v > hv_vmax
