@@ -5,7 +5,8 @@ The plan was read by reviewers who had no part in it. They worked concrete cases
 through it, computing each from the plan's figures and the kit's data, and reported
 only faults they could show. A second reading of the plan added four cases, and a
 review of the first whole circuit, made by running its benches and cut-down decks,
-added ten more, and the last parts five. Each serious case is listed here with the
+added ten more, the last parts five, and the step to lower noise with a review of
+the signed-off circuit twelve. Each serious case is listed here with the
 row or run that covers it. Rows named without a configuration are in ``signoff/segref.toml``
 or its included limits, and run in CI through ``signoff run``.
 
@@ -314,3 +315,114 @@ built. Each is a way in which those parts could pass while the design was wrong.
      - The flow runs CORNERS = slow fast with a 5 % derate and a hold margin, and
        repairs timing after the clock tree with the constraints read again.
      - Rows ``flow_setup``, ``flow_hold`` and ``flow_route`` (bench flow).
+
+Lower noise and the signed-off circuit
+--------------------------------------
+
+A reading of the plan's step to lower flicker noise against the built netlists, and a
+review of the signed-off circuit on cases that no bench made (a 10 us and a 1 ms
+supply ramp, a supply dip while running, the logic supply first, 30 mismatch samples
+of the setpoint chain, the DC benches on the real top level), gave these cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - 29
+     - A 25 uVrms noise target at every corner did not follow from the plan's own
+       arithmetic: 27.5 to 29 uVrms at ff_hot.
+     - serious
+     - A target of at most 30 uVrms at every corner, aiming at about 21 at tt and 25
+       at ff_hot.
+     - Row ``noise_low`` (bench noise, every corner).
+   * - 30
+     - About half of the core's noise power is white (channel noise of mirror and
+       pair, R1, shot noise of Q1 and Q8), which gate area does not lower.
+     - serious
+     - The pair four times wider at L = 10 um, the mirror and output leg four 10 um
+       units in series, R_F in rppd, the output buffer's pair larger and its load
+       mirror stacked. The noise bench prints each block's density at 10 Hz and
+       10 kHz.
+     - Row ``noise_low``; the density figures of bench noise, listed in the
+       datasheet at tt and ff_hot.
+   * - 31
+     - The wider pair's gates need about 53 pC more charge, and the bounded kick
+       would bring the core up 50 to 60 us later at ss_cold.
+     - serious
+     - A second bounded kick on the pair's gate node NG, gated like the first.
+     - Row ``core_turn_on`` (bench startup, ss_cold, at most 99 us) and row
+       ``startup`` at every corner.
+   * - 32
+     - Four times the area at the same W/L gives L = 20 um, outside the hv models'
+       10 um range.
+     - moderate
+     - Series 10 um units for the mirror and output leg, width for the pair.
+     - LVS of the drawn core (``signoff/segref_core.toml``), every device inside the
+       model's range.
+   * - 33
+     - With the tree and the string in series with R_F, the filter's time constant at
+       ss_cold reached 16.8 to 18.2 us at 250 kOhm and 40 pF.
+     - moderate
+     - R_F of 210 kOhm in rppd with 40 pF.
+     - Row ``filter_tau`` (bench filter_tau, every corner, codes 0 and 63, at most
+       16 us).
+   * - 34
+     - A 10 us supply ramp puts VDD on the start-up's sense node before the core
+       runs, 3.61 V across xms at ff_hot.
+     - serious
+     - The sense pull-up is gated from a quarter of VDD and xms sits behind a cascode
+       from PB. Still open: while the core is off at 3.6 V, devices of the control
+       rail and the core's cascode bias carry up to 3.58 V.
+     - Rows ``fast_ramp``, ``vref_settled_fast_ramp`` and
+       ``device_voltage_fast_ramp`` (bench setpoint, every corner); the last stands in
+       the pending list.
+   * - 35
+     - A supply dip to 2.0 V for 20 us leaves the rail's pass device fully on, and
+       the rail follows VDD back to 3.60 V at ff_hot.
+     - serious
+     - A comparator lifts the pass gate through a copy of the pass device when the
+       rail rises past regulation, with a smaller Miller capacitor and a feed-forward
+       capacitor on the divider.
+     - Rows ``brownout_rail_high``, ``device_voltage_brownout``, ``brownout_codes``
+       and ``vref_recovered_brownout`` (bench idle, every corner).
+   * - 36
+     - The late-VDDL bench put 3.2957 V on a shifter's xn1 at ss_cold, 4 mV under
+       the rating.
+     - moderate
+     - 50 fF on the shifters' enable nodes against HOLD's charge.
+     - Row ``device_voltage_late_vddl`` (bench late_vddl, every corner).
+   * - 37
+     - The noise, psrr and dac benches replaced the ten level shifters and
+       vddl_detect with ideal drivers.
+     - serious
+     - The noise and psrr benches run on the real top level. The dac bench keeps the
+       fixture after three attempts that missed the run budget, with the evidence
+       that the fixture changes no figure.
+     - Rows ``noise``, ``psrr`` and their state rows (every corner); the pending item
+       ``dac_top_level``.
+   * - 38
+     - VOUT was off its own V_REF by 0.085 LSB sigma at code 63 under mismatch, 65 %
+       of it the output buffer's offset, and no row held it.
+     - moderate
+     - The output buffer's pair three times larger on twice the tail current, and
+       its load mirror two 10 um units in series.
+     - Rows ``setpoint_mismatch_code0`` and ``setpoint_mismatch_code63`` (bench dac,
+       30 samples, mean and 3 sigma within 0.5 LSB), ``inl_mismatch``, and the state
+       rows ``ptat_state_dac_mismatch`` and ``rail_state_dac_mismatch``.
+   * - 39
+     - The typical INL of 0.0034 LSB is mostly the solver's reltol of 1e-4.
+     - minor
+     - The datasheet says what limits the figure.
+     - Row ``inl``.
+   * - 40
+     - The main job failed in a fresh clone, since nothing drew the core first, and
+       ran 342 s silently for four codes.
+     - moderate
+     - ``make setpoint`` draws the core, runs the 64-code DC sweep and prints V_REF,
+       VOUT and the error of every code.
+     - The main job run in a fresh clone (about 25 s at tt).
