@@ -578,3 +578,44 @@ Before the second kick, the startup bench at ss_cold on the extraction of the wi
 core did not finish: it hit signoff's 30-minute limit, and a copy run by hand was still
 in its operating-point search at 43 minutes. The same deck with the core's extracted
 capacitors removed ran in 332 s. With the second kick the bench runs in about 400 s.
+
+Control rail through a supply dip
+---------------------------------
+
+In a dip of VDD to 2.0 V for 20 us the rail's error amplifier pulls the pass gate to
+about 0.2 V. When VDD returns, its 1 uA slews the gate at about 0.17 V/us, so the
+rail followed VDD up to 3.60 V at ff_hot (3.30 V at tt), across xobp of every level
+shifter. The idle bench now dips VDD after it takes the supply current (1 us edges)
+and holds the rail, every device voltage and VOUT 300 us after the dip by rows.
+
+Four attempts failed before the one that met those rows:
+
+- A current comparator on the amplifier's mirror node had only 0.25 uA of drive, and
+  the 2.5 V gate swing through the 9.6 pF Miller capacitor lifted the rail to 3.73 V.
+- A stronger gate clamp took amplifier current in regulation (the rail 32 mV low at
+  ff_hot, 14 dB less loop gain at ss_cold) and alone did not stop the rail following
+  VDD.
+- A comparator that shorted the gate to the rail gave a second stable state at
+  ff_hot, with the pass device as a diode and the rail at 3.157 or 3.036 V, which the
+  operating point found.
+- A comparator that switched the gate to VDD held the peak to about 3.07 V, but cut
+  the pass device off, and the sink then pulled the rail to 2.38 V at ss_cold,
+  cycling twice on a 10 us edge.
+
+The design that met the rows lifts the pass gate through xpr, a copy of the pass
+device at the same gate, when a comparator of fb against FILT trips 60 to 90 mV over
+the rail's level, so the lift fades as the pass current falls. The Miller capacitor
+went from 9.6 to 2.4 pF and 0.5 pF ties the divider's tap to the rail. On the idle
+bench the rail peaked at 2.975, 2.971 and 3.041 V at tt, ss_cold and ff_hot, with
+VOUT within 0.075 LSB 300 us after the dip. The rail's loop crossed over at 124 to
+221 kHz with 70 to 87 degrees of margin.
+
+Level-shifter enable nodes
+--------------------------
+
+At ss_cold the late-VDDL bench put 3.2957 V across xn1 of every shifter whose input
+was low, at 661.21 us, as HOLD asserts with VDDL falling through 0.749 V. holdb falls
+in 0.54 ns, s1 floats between the off input device and the enable device turning off,
+and the enable device's channel charge pushed s1 to -0.340 V while x sat at 2.9545 V.
+50 fF on s1 and s2 takes that charge: on a single-shifter deck s1 dips to -0.059 V
+in place of -0.331 V, and the bench now peaks at 3.097 V at ss_cold, on xap.
