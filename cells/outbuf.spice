@@ -1,7 +1,7 @@
 .subckt outbuf VDD VSS INP INN OUT PB PC
 
 * TAIL
-xmtail tail_mirror PB VDD VDD sg13_hv_pmos w=213.4u l=10u ng=10       ; 20 uA, 4/3 of a core branch, for the pair's gm
+xmtail tail_mirror PB VDD VDD sg13_hv_pmos w=54u l=10u ng=4           ; 20 uA, 4/3 of a core branch, for the pair's gm
 xmtailc tail PC tail_mirror VDD sg13_hv_pmos w=53.4u l=2u ng=2         ; core cascode scaled to 20 uA
 
 * INPUT PAIR
@@ -19,7 +19,7 @@ xmno first_out diode om VSS sg13_hv_nmos w=40u l=10u ng=4              ; matches
 xmno2 om diode VSS VSS sg13_hv_nmos w=40u l=10u ng=4                   ; matches xmnd2
 
 * SECOND STAGE
-xmsrc out_mirror PB VDD VDD sg13_hv_pmos w=426.7u l=10u ng=20          ; 40 uA, 8/3 of a core branch
+xmsrc out_mirror PB VDD VDD sg13_hv_pmos w=108u l=10u ng=8            ; 40 uA, 8/3 of a core branch
 xmsrcc OUT PC out_mirror VDD sg13_hv_pmos w=106.7u l=2u ng=4           ; core cascode scaled to 40 uA
 xmout OUT first_out VSS VSS sg13_hv_nmos w=80u l=1u ng=8               ; weak inversion, 0.6 mS against 200 pF
 

@@ -5,39 +5,129 @@ set hv_worst = none
 let hv_v = vecmax(abs(v(xdut.pb) - v(vdd)))
 if hv_v > hv_vmax
   let hv_vmax = hv_v
-  set hv_worst = "xdut.xcore.xmpa vgs"
+  set hv_worst = "xdut.xcore.xmpa1 vgs"
 end
-let hv_v = vecmax(abs(v(xdut.xcore.da) - v(vdd)))
+let hv_v = vecmax(abs(v(xdut.xcore.a1) - v(vdd)))
 if hv_v > hv_vmax
   let hv_vmax = hv_v
-  set hv_worst = "xdut.xcore.xmpa vds"
+  set hv_worst = "xdut.xcore.xmpa1 vds"
+end
+let hv_v = vecmax(abs(v(xdut.pb) - v(xdut.xcore.a1)))
+if hv_v > hv_vmax
+  let hv_vmax = hv_v
+  set hv_worst = "xdut.xcore.xmpa2 vgs"
+end
+let hv_v = vecmax(abs(v(xdut.xcore.a2) - v(xdut.xcore.a1)))
+if hv_v > hv_vmax
+  let hv_vmax = hv_v
+  set hv_worst = "xdut.xcore.xmpa2 vds"
+end
+let hv_v = vecmax(abs(v(xdut.pb) - v(xdut.xcore.a2)))
+if hv_v > hv_vmax
+  let hv_vmax = hv_v
+  set hv_worst = "xdut.xcore.xmpa3 vgs"
+end
+let hv_v = vecmax(abs(v(xdut.xcore.a3) - v(xdut.xcore.a2)))
+if hv_v > hv_vmax
+  let hv_vmax = hv_v
+  set hv_worst = "xdut.xcore.xmpa3 vds"
+end
+let hv_v = vecmax(abs(v(xdut.pb) - v(xdut.xcore.a3)))
+if hv_v > hv_vmax
+  let hv_vmax = hv_v
+  set hv_worst = "xdut.xcore.xmpa4 vgs"
+end
+let hv_v = vecmax(abs(v(xdut.xcore.da) - v(xdut.xcore.a3)))
+if hv_v > hv_vmax
+  let hv_vmax = hv_v
+  set hv_worst = "xdut.xcore.xmpa4 vds"
 end
 let hv_v = vecmax(abs(v(xdut.pb) - v(vdd)))
 if hv_v > hv_vmax
   let hv_vmax = hv_v
-  set hv_worst = "xdut.xcore.xmpb vgs"
+  set hv_worst = "xdut.xcore.xmpb1 vgs"
 end
-let hv_v = vecmax(abs(v(xdut.xcore.db) - v(vdd)))
+let hv_v = vecmax(abs(v(xdut.xcore.b1) - v(vdd)))
 if hv_v > hv_vmax
   let hv_vmax = hv_v
-  set hv_worst = "xdut.xcore.xmpb vds"
+  set hv_worst = "xdut.xcore.xmpb1 vds"
+end
+let hv_v = vecmax(abs(v(xdut.pb) - v(xdut.xcore.b1)))
+if hv_v > hv_vmax
+  let hv_vmax = hv_v
+  set hv_worst = "xdut.xcore.xmpb2 vgs"
+end
+let hv_v = vecmax(abs(v(xdut.xcore.b2) - v(xdut.xcore.b1)))
+if hv_v > hv_vmax
+  let hv_vmax = hv_v
+  set hv_worst = "xdut.xcore.xmpb2 vds"
+end
+let hv_v = vecmax(abs(v(xdut.pb) - v(xdut.xcore.b2)))
+if hv_v > hv_vmax
+  let hv_vmax = hv_v
+  set hv_worst = "xdut.xcore.xmpb3 vgs"
+end
+let hv_v = vecmax(abs(v(xdut.xcore.b3) - v(xdut.xcore.b2)))
+if hv_v > hv_vmax
+  let hv_vmax = hv_v
+  set hv_worst = "xdut.xcore.xmpb3 vds"
+end
+let hv_v = vecmax(abs(v(xdut.pb) - v(xdut.xcore.b3)))
+if hv_v > hv_vmax
+  let hv_vmax = hv_v
+  set hv_worst = "xdut.xcore.xmpb4 vgs"
+end
+let hv_v = vecmax(abs(v(xdut.xcore.db) - v(xdut.xcore.b3)))
+if hv_v > hv_vmax
+  let hv_vmax = hv_v
+  set hv_worst = "xdut.xcore.xmpb4 vds"
 end
 let hv_v = vecmax(abs(v(xdut.pb) - v(vdd)))
 if hv_v > hv_vmax
   let hv_vmax = hv_v
-  set hv_worst = "xdut.xcore.xmpo vgs"
+  set hv_worst = "xdut.xcore.xmpo1 vgs"
 end
-let hv_v = vecmax(abs(v(xdut.xcore.do) - v(vdd)))
+let hv_v = vecmax(abs(v(xdut.xcore.o1) - v(vdd)))
 if hv_v > hv_vmax
   let hv_vmax = hv_v
-  set hv_worst = "xdut.xcore.xmpo vds"
+  set hv_worst = "xdut.xcore.xmpo1 vds"
+end
+let hv_v = vecmax(abs(v(xdut.pb) - v(xdut.xcore.o1)))
+if hv_v > hv_vmax
+  let hv_vmax = hv_v
+  set hv_worst = "xdut.xcore.xmpo2 vgs"
+end
+let hv_v = vecmax(abs(v(xdut.xcore.o2) - v(xdut.xcore.o1)))
+if hv_v > hv_vmax
+  let hv_vmax = hv_v
+  set hv_worst = "xdut.xcore.xmpo2 vds"
+end
+let hv_v = vecmax(abs(v(xdut.pb) - v(xdut.xcore.o2)))
+if hv_v > hv_vmax
+  let hv_vmax = hv_v
+  set hv_worst = "xdut.xcore.xmpo3 vgs"
+end
+let hv_v = vecmax(abs(v(xdut.xcore.o3) - v(xdut.xcore.o2)))
+if hv_v > hv_vmax
+  let hv_vmax = hv_v
+  set hv_worst = "xdut.xcore.xmpo3 vds"
+end
+let hv_v = vecmax(abs(v(xdut.pb) - v(xdut.xcore.o3)))
+if hv_v > hv_vmax
+  let hv_vmax = hv_v
+  set hv_worst = "xdut.xcore.xmpo4 vgs"
+end
+let hv_v = vecmax(abs(v(xdut.xcore.do) - v(xdut.xcore.o3)))
+if hv_v > hv_vmax
+  let hv_vmax = hv_v
+  set hv_worst = "xdut.xcore.xmpo4 vds"
 end
 let hv_v = vecmax(abs(v(xdut.pc) - v(xdut.xcore.da)))
 if hv_v > hv_vmax
   let hv_vmax = hv_v
   set hv_worst = "xdut.xcore.xmpca vgs"
 end
-let hv_v = vecmax(abs(v(xdut.xcore.ng) - v(xdut.xcore.da)))
+let hv_v = vecmax(abs(v(xdut.ng) - v(xdut.xcore.da)))
 if hv_v > hv_vmax
   let hv_vmax = hv_v
   set hv_worst = "xdut.xcore.xmpca vds"
@@ -62,7 +152,7 @@ if hv_v > hv_vmax
   let hv_vmax = hv_v
   set hv_worst = "xdut.xcore.xmpco vds"
 end
-let hv_v = vecmax(abs(v(xdut.xcore.ng) - v(xdut.vbe1)))
+let hv_v = vecmax(abs(v(xdut.ng) - v(xdut.vbe1)))
 if hv_v > hv_vmax
   let hv_vmax = hv_v
   set hv_worst = "xdut.xcore.xmna vgs"
@@ -72,7 +162,7 @@ if hv_v > hv_vmax
   let hv_vmax = hv_v
   set hv_worst = "xdut.xcore.xmna vds"
 end
-let hv_v = vecmax(abs(v(xdut.xcore.ng) - v(xdut.xcore.nr)))
+let hv_v = vecmax(abs(v(xdut.ng) - v(xdut.xcore.nr)))
 if hv_v > hv_vmax
   let hv_vmax = hv_v
   set hv_worst = "xdut.xcore.xmnb vgs"
@@ -87,7 +177,7 @@ if hv_v > hv_vmax
   let hv_vmax = hv_v
   set hv_worst = "xdut.xcore.xmnca vgs"
 end
-let hv_v = vecmax(abs(v(xdut.xcore.ng) - v(xdut.xcore.sa)))
+let hv_v = vecmax(abs(v(xdut.ng) - v(xdut.xcore.sa)))
 if hv_v > hv_vmax
   let hv_vmax = hv_v
   set hv_worst = "xdut.xcore.xmnca vds"
@@ -142,7 +232,7 @@ if hv_v > hv_vmax
   let hv_vmax = hv_v
   set hv_worst = "xdut.xcore.xmpcd vds"
 end
-let hv_v = vecmax(abs(v(xdut.vref) - v(xdut.xstart.u1)))
+let hv_v = vecmax(abs(v(xdut.xstart.m) - v(xdut.xstart.u1)))
 if hv_v > hv_vmax
   let hv_vmax = hv_v
   set hv_worst = "xdut.xstart.xmu1 vgs"
@@ -152,7 +242,7 @@ if hv_v > hv_vmax
   let hv_vmax = hv_v
   set hv_worst = "xdut.xstart.xmu1 vds"
 end
-let hv_v = vecmax(abs(v(xdut.vref) - v(xdut.xstart.u2)))
+let hv_v = vecmax(abs(v(xdut.xstart.m) - v(xdut.xstart.u2)))
 if hv_v > hv_vmax
   let hv_vmax = hv_v
   set hv_worst = "xdut.xstart.xmu2 vgs"
@@ -162,7 +252,7 @@ if hv_v > hv_vmax
   let hv_vmax = hv_v
   set hv_worst = "xdut.xstart.xmu2 vds"
 end
-let hv_v = vecmax(abs(v(xdut.vref) - v(xdut.xstart.u3)))
+let hv_v = vecmax(abs(v(xdut.xstart.m) - v(xdut.xstart.u3)))
 if hv_v > hv_vmax
   let hv_vmax = hv_v
   set hv_worst = "xdut.xstart.xmu3 vgs"
@@ -172,7 +262,7 @@ if hv_v > hv_vmax
   let hv_vmax = hv_v
   set hv_worst = "xdut.xstart.xmu3 vds"
 end
-let hv_v = vecmax(abs(v(xdut.vref) - v(vdd)))
+let hv_v = vecmax(abs(v(xdut.xstart.m) - v(vdd)))
 if hv_v > hv_vmax
   let hv_vmax = hv_v
   set hv_worst = "xdut.xstart.xmu4 vgs"
@@ -182,12 +272,22 @@ if hv_v > hv_vmax
   let hv_vmax = hv_v
   set hv_worst = "xdut.xstart.xmu4 vds"
 end
+let hv_v = vecmax(abs(v(xdut.pb) - v(xdut.xstart.ks)))
+if hv_v > hv_vmax
+  let hv_vmax = hv_v
+  set hv_worst = "xdut.xstart.xmc vgs"
+end
+let hv_v = vecmax(abs(v(xdut.xstart.kx) - v(xdut.xstart.ks)))
+if hv_v > hv_vmax
+  let hv_vmax = hv_v
+  set hv_worst = "xdut.xstart.xmc vds"
+end
 let hv_v = vecmax(abs(v(xdut.vref) - 0))
 if hv_v > hv_vmax
   let hv_vmax = hv_v
   set hv_worst = "xdut.xstart.xms vgs"
 end
-let hv_v = vecmax(abs(v(xdut.xstart.kx) - 0))
+let hv_v = vecmax(abs(v(xdut.xstart.ks) - 0))
 if hv_v > hv_vmax
   let hv_vmax = hv_v
   set hv_worst = "xdut.xstart.xms vds"
@@ -211,6 +311,16 @@ let hv_v = vecmax(abs(v(xdut.pc) - v(xdut.xstart.kc)))
 if hv_v > hv_vmax
   let hv_vmax = hv_v
   set hv_worst = "xdut.xstart.xmkc vds"
+end
+let hv_v = vecmax(abs(v(xdut.xstart.kx) - v(xdut.xstart.kg)))
+if hv_v > hv_vmax
+  let hv_vmax = hv_v
+  set hv_worst = "xdut.xstart.xmkg vgs"
+end
+let hv_v = vecmax(abs(v(vdd) - v(xdut.xstart.kg)))
+if hv_v > hv_vmax
+  let hv_vmax = hv_v
+  set hv_worst = "xdut.xstart.xmkg vds"
 end
 let hv_v = vecmax(abs(v(xdut.pb) - v(vdd)))
 if hv_v > hv_vmax
@@ -3101,6 +3211,86 @@ let hv_v = vecmax(abs(v(xdut.xrail.gate) - v(vdd)))
 if hv_v > hv_vmax
   let hv_vmax = hv_v
   set hv_worst = "xdut.xrail.xml1 vds"
+end
+let hv_v = vecmax(abs(v(xdut.xrail.nb) - 0))
+if hv_v > hv_vmax
+  let hv_vmax = hv_v
+  set hv_worst = "xdut.xrail.xct vgs"
+end
+let hv_v = vecmax(abs(v(xdut.xrail.ctail) - 0))
+if hv_v > hv_vmax
+  let hv_vmax = hv_v
+  set hv_worst = "xdut.xrail.xct vds"
+end
+let hv_v = vecmax(abs(v(xdut.xrail.fb) - v(xdut.xrail.ctail)))
+if hv_v > hv_vmax
+  let hv_vmax = hv_v
+  set hv_worst = "xdut.xrail.xc1 vgs"
+end
+let hv_v = vecmax(abs(v(xdut.xrail.c1) - v(xdut.xrail.ctail)))
+if hv_v > hv_vmax
+  let hv_vmax = hv_v
+  set hv_worst = "xdut.xrail.xc1 vds"
+end
+let hv_v = vecmax(abs(v(xdut.xrail.trip) - v(xdut.xrail.c1)))
+if hv_v > hv_vmax
+  let hv_vmax = hv_v
+  set hv_worst = "xdut.xrail.xcd vgs"
+end
+let hv_v = vecmax(abs(v(xdut.xrail.trip) - v(xdut.xrail.c1)))
+if hv_v > hv_vmax
+  let hv_vmax = hv_v
+  set hv_worst = "xdut.xrail.xcd vds"
+end
+let hv_v = vecmax(abs(v(xdut.xrail.filt) - v(xdut.xrail.ctail)))
+if hv_v > hv_vmax
+  let hv_vmax = hv_v
+  set hv_worst = "xdut.xrail.xc2 vgs"
+end
+let hv_v = vecmax(abs(v(xdut.xrail.cm) - v(xdut.xrail.ctail)))
+if hv_v > hv_vmax
+  let hv_vmax = hv_v
+  set hv_worst = "xdut.xrail.xc2 vds"
+end
+let hv_v = vecmax(abs(v(xdut.xrail.cm) - v(vdd)))
+if hv_v > hv_vmax
+  let hv_vmax = hv_v
+  set hv_worst = "xdut.xrail.xcm1 vgs"
+end
+let hv_v = vecmax(abs(v(xdut.xrail.cm) - v(vdd)))
+if hv_v > hv_vmax
+  let hv_vmax = hv_v
+  set hv_worst = "xdut.xrail.xcm1 vds"
+end
+let hv_v = vecmax(abs(v(xdut.xrail.cm) - v(vdd)))
+if hv_v > hv_vmax
+  let hv_vmax = hv_v
+  set hv_worst = "xdut.xrail.xcm2 vgs"
+end
+let hv_v = vecmax(abs(v(xdut.xrail.trip) - v(vdd)))
+if hv_v > hv_vmax
+  let hv_vmax = hv_v
+  set hv_worst = "xdut.xrail.xcm2 vds"
+end
+let hv_v = vecmax(abs(v(xdut.xrail.gate) - v(vdd)))
+if hv_v > hv_vmax
+  let hv_vmax = hv_v
+  set hv_worst = "xdut.xrail.xpr vgs"
+end
+let hv_v = vecmax(abs(v(xdut.xrail.lift) - v(vdd)))
+if hv_v > hv_vmax
+  let hv_vmax = hv_v
+  set hv_worst = "xdut.xrail.xpr vds"
+end
+let hv_v = vecmax(abs(v(xdut.xrail.trip) - v(xdut.xrail.lift)))
+if hv_v > hv_vmax
+  let hv_vmax = hv_v
+  set hv_worst = "xdut.xrail.xpu vgs"
+end
+let hv_v = vecmax(abs(v(xdut.xrail.gate) - v(xdut.xrail.lift)))
+if hv_v > hv_vmax
+  let hv_vmax = hv_v
+  set hv_worst = "xdut.xrail.xpu vds"
 end
 let hv_v = vecmax(abs(v(xdut.xrail.gate) - v(vdd)))
 if hv_v > hv_vmax
