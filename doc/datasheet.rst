@@ -5,8 +5,8 @@ Segref is a low-noise bandgap reference with a 6-bit setpoint DAC and a producti
 test mode, on IHP SG13G2 sg13_hv devices. A PTAT-current core makes V_REF, about
 1.04 V. A unit-gain buffer copies V_REF onto a 128-unit rppd string, a
 transmission-gate tree picks one of the upper 64 taps, and an output buffer drives
-VOUT = (64 + CODE)/128 of V_REF into the regulator's reference pin. A one-pole rhigh
-and MIM filter (500 kOhm, 20 pF) ahead of the output buffer takes the wideband noise
+VOUT = (64 + CODE)/128 of V_REF into the regulator's reference pin. A one-pole rppd
+and MIM filter (210 kOhm, 40 pF) ahead of the output buffer takes the wideband noise
 of the core, the reference buffer, the string and the tree off the output. Under
 TEST, a mux routes VBE1, VBE8, V_REF or VOUT to the tester pin, stepped by a small
 SystemVerilog sequencer on the tester clock.

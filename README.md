@@ -6,7 +6,7 @@ from 3.0 to 3.6 V on sg13_hv devices over -40 to 125 C. A PTAT-current core make
 V_REF (about 1.04 V with this kit's npn13G2). A unit-gain buffer copies V_REF onto a
 128-unit rppd string, a transmission-gate tree picks one of the upper 64 taps, and an
 output buffer drives VOUT = (64 + CODE)/128 of V_REF into 10 to 100 pF. A one-pole
-rhigh and MIM filter (500 kOhm, 20 pF) between the tree and the output buffer takes
+rppd and MIM filter (210 kOhm, 40 pF) between the tree and the output buffer takes
 the wideband noise of the core, the reference buffer, the string and the tree off
 the output. Under TEST a mux routes VBE1, VBE8, V_REF or VOUT to the tester pin,
 stepped by a small SystemVerilog sequencer on the tester clock.
@@ -19,7 +19,7 @@ stepped by a small SystemVerilog sequencer on the tester clock.
  bgr_startup (kick PB, PC; sense VREF)                tgtree (6 levels) <-- B/BB[5:0]
                                                          | VSEL
  hvrail (control rail, 17/6 of V_REF, 2.95 V)            v
-                                                    noise_filter (rhigh, cmim)
+                                                    noise_filter (rppd, cmim) 
                                                          | VFILT
                                                          v
                                                     outbuf (x1) -----------> VOUT (10-100 pF)
@@ -36,9 +36,10 @@ Every figure is from the CI run of 2026-12-26 (`.ci/run` in a clean clone of com
 contributors, the model's equations and parameters, and the main curves. The bandgap
 core is drawn: every whole-circuit and block bench simulates its Magic extraction
 (capacitance only), and every other block its schematic with estimated wire loads. The
-noise, psrr and dac benches use the whole circuit with ideal drivers in place of the
-level shifters and vddl_detect (see `doc/design_notes.rst`, "Operating point of the DC
-benches"). The corners are tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, -40 C, worst-case
+noise and psrr benches run on the real top level. The dac bench's 64-code DC sweep
+uses the whole circuit with ideal drivers in place of the level shifters and
+vddl_detect, which `signoff/pending` lists with its reason (see `doc/design_notes.rst`,
+"Operating point of the DC benches"). The corners are tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, -40 C, worst-case
 passives) and ff_hot (ff, 3.6 V, 125 C, best-case passives).
 
 <!-- BEGIN RESULTS: typed out by gen/datasheet.tcl -->
@@ -91,7 +92,8 @@ line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that fail
 stands in `signoff/pending`.
 
 ```
-make setpoint    # main job: the setpoint bench at tt, printing V_REF and VOUT for each code
+make setpoint    # main job: draws the core, runs the 64-code DC sweep at tt on its
+                 # extraction and prints V_REF, VOUT and the error for each code
 make test        # the tests: tcltest suite, generated netlists, the drawn core, then
                  # signoff run of the whole circuit and of the drawn core
 ```
@@ -113,7 +115,7 @@ types out the datasheet's tables and plots and the results table below from a ke
 | `rtl/segref_ctrl.sv` | the test sequencer |
 | `flow/` | the stock OpenROAD flow of the sequencer: its configuration, constraints and hooks, and `run.tcl`, the bench that runs it and reads its slacks and route violations |
 | `model/` | the Verilog-A model (`segref.va`), the block simulations and the fit of its parameters, the `model` bench, and the long records on the model |
-| `benches/` | plain ngspice decks, one a bench, and the sequencer's Icarus testbenches (`segref_ctrl_tb.sv`, `segref_ctrl_reset_tb.sv`) with the command bench that runs them (`sequencer.tcl`); `benches/include/` holds the fixtures. The device-voltage commands (`hv_devices.ctl`, `hvrail_devices.ctl`) are typed out by `gen/hv_devices.tcl`, and the DC benches' top level with ideal logic drivers (`segref_fixed_logic.spice`) by `gen/fixed_logic.tcl` |
+| `benches/` | plain ngspice decks, one a bench, and the sequencer's Icarus testbenches (`segref_ctrl_tb.sv`, `segref_ctrl_reset_tb.sv`) with the command bench that runs them (`sequencer.tcl`); `benches/include/` holds the fixtures. The device-voltage commands (`hv_devices.ctl`, `hvrail_devices.ctl`) are typed out by `gen/hv_devices.tcl`, and the dac bench's top level with ideal logic drivers (`segref_fixed_logic.spice`) by `gen/fixed_logic.tcl` |
 | `layout/` | `bgr_core.tcl`, the Magic Tcl script that draws the core; `extblock.py`, the KLayout step that adds the EXTBlock layer Magic does not write; `png.py` and `bgr_core.png`, the plot of the drawn core |
 | `scripts/` | measurement code (box-method TC, endpoint-fit INL, run time) |
 | `crossings/` | the runner and configuration of the runs at the crossings of the specification's ranges (`make crossings`, outside CI) |
