@@ -1,7 +1,7 @@
 # Segref build, checks and sign-off
 SIGNOFF_CONFIG := signoff/segref.toml
 CORE_CONFIG := signoff/segref_core.toml
-PDK_ROOT ?= /opt/pdk
+export PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 GENERATED := cells/rstring.spice cells/tgtree.spice cells/bgr_core.spice benches/include/hv_devices.ctl benches/include/hvrail_devices.ctl benches/include/segref_fixed_logic.spice
 
@@ -15,11 +15,11 @@ build/segref_ctrl.vvp: rtl/segref_ctrl.sv
 
 # MAIN JOB
 # The 64-code DC sweep at the typical corner, on the drawn core's extraction, then
-# V_REF and VOUT for each code.
+# V_REF and VOUT for each code. The mismatch samples of the same bench are left out.
 SETPOINT_RUN := build/setpoint
 
 setpoint: all layout
-	signoff sim $(SIGNOFF_CONFIG) dac --corner tt --out $(SETPOINT_RUN)
+	signoff sim $(SIGNOFF_CONFIG) dac --corner tt --samples 0 --out $(SETPOINT_RUN)
 	tclsh scripts/setpoint_table.tcl $(SETPOINT_RUN)/spec/dac/tt/dac.dat
 
 # TESTS
