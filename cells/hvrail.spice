@@ -30,26 +30,9 @@ xm2 mid fb tail VSS sg13_hv_nmos w=8u l=4u              ; matches xm1
 xml2 mid mid VDD VDD sg13_hv_pmos w=2u l=4u             ; mirror diode
 xml1 gate mid VDD VDD sg13_hv_pmos w=2u l=4u            ; matches xml2
 
-* OVERSHOOT CLAMP
-* After a supply dip the pass gate sits near ground, and the amplifier's 1 uA took 10 us
-* to lift it while the rail followed VDD back up to 3.6 V. This comparator lifts the gate
-* once fb is 20 to 30 mV over FILT, an offset set by xc2 being one and a half times xc1.
-* The lift runs through xpr, a copy of the pass device at the same gate, so it fades as
-* the pass current does. A plain switch to VDD cut the pass device off, and the sink then
-* pulled the rail 0.6 V low. The diode xcd keeps trip a diode above the tail, so the gate
-* of xpu never sees all of VDD.
-xct ctail nb VSS VSS sg13_hv_nmos w=2u l=10u            ; 1 uA tail, as xmt
-xc1 c1 fb ctail VSS sg13_hv_nmos w=4u l=2u
-xcd trip trip c1 VSS sg13_hv_nmos w=1u l=1u
-xc2 cm FILT ctail VSS sg13_hv_nmos w=6u l=2u             ; one and a half times xc1
-xcm1 cm cm VDD VDD sg13_hv_pmos w=1u l=1u               ; small, so trip follows VDD's edges
-xcm2 trip cm VDD VDD sg13_hv_pmos w=1u l=1u
-xpr lift gate VDD VDD sg13_hv_pmos w=32u l=1u           ; two fifths of xmp
-xpu gate trip lift VDD sg13_hv_pmos w=2u l=0.45u        ; switch, far stronger than the amplifier's 1 uA
-
 * PASS DEVICE
 xmp VRAIL gate VDD VDD sg13_hv_pmos w=80u l=1u ng=16    ; wide, so a code change's few hundred microamps need little more gate drive
-xcc gate VRAIL cap_cmim w=40u l=40u                     ; 2.4 pF Miller cap, small so a fast swing of the gate moves the rail little
+xcc gate VRAIL cap_cmim w=80u l=80u                     ; 9.6 pF Miller cap
 xcl gate gate VDD VDD sg13_hv_pmos w=0.3u l=10u          ; clamp: the gate never falls far below VDD; weak, so it stays off while the rail regulates
 
 * SINK
@@ -87,7 +70,6 @@ xrb3 b2 b3 VSS rhigh w=0.5u l=19u b=1
 xrb4 b3 b4 VSS rhigh w=0.5u l=19u b=1
 xrb5 b4 b5 VSS rhigh w=0.5u l=19u b=1
 xrb6 b5 VSS VSS rhigh w=0.5u l=19u b=1
-xcff VRAIL fb cap_cmim w=18u l=18u                      ; 0.5 pF, so fb follows a fast rail edge without the divider's lag
 
 * RESERVOIR
 * A code change moves up to six code lines and their complements at once, about 1.3 pF

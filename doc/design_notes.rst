@@ -619,6 +619,14 @@ bench the rail peaked at 2.975, 2.971 and 3.041 V at tt, ss_cold and ff_hot, wit
 VOUT within 0.075 LSB 300 us after the dip. The rail's loop crossed over at 124 to
 221 kHz with 70 to 87 degrees of margin.
 
+That design was taken out again. In the whole circuit's noise bench the operating
+point then fell through gmin stepping into the transient fallback, which ended in a
+wrong state at every corner (0.41, 0.026 and 6.7 uVrms of output noise), and the dac
+bench's DC sweep at tt took 376 to 460 s in place of 42 s. The comparator adds a
+second decision to the rail, which the solver's DC methods cannot pass. The rail is
+back to the signed-off design, and the dip rows on the rail and the device voltages
+stand in the pending list. The rows on VOUT and V_REF after the dip are met with it.
+
 Level-shifter enable nodes
 --------------------------
 

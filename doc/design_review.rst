@@ -385,11 +385,11 @@ of the setpoint chain, the DC benches on the real top level), gave these cases.
      - A supply dip to 2.0 V for 20 us leaves the rail's pass device fully on, and
        the rail follows VDD back to 3.60 V at ff_hot.
      - serious
-     - A comparator lifts the pass gate through a copy of the pass device when the
-       rail rises past regulation, with a smaller Miller capacitor and a feed-forward
-       capacitor on the divider.
+     - Open. A comparator that lifts the pass gate met the dip rows but broke the DC
+       operating points of the whole circuit, and was taken out.
      - Rows ``brownout_rail_high``, ``device_voltage_brownout``, ``brownout_codes``
-       and ``vref_recovered_brownout`` (bench idle, every corner).
+       and ``vref_recovered_brownout`` (bench idle, every corner); the first two
+       stand in the pending list.
    * - 36
      - The late-VDDL bench put 3.2957 V on a shifter's xn1 at ss_cold, 4 mV under
        the rating.
