@@ -261,13 +261,14 @@ level, equal to the fixture's figures to five digits, and 27.191 uVrms at ss_col
 (74 s) against the fixture's 27.191. The psrr bench gave 79.84, 78.36 and 78.53 dB
 (41 to 84 s).
 
-With the core's noise change, gmin stepping from the design values failed at ff_hot,
-and the pseudo-transient that followed stopped on "timestep too small" from the NaN
-iterate it was left. The benches now keep ngspice's usual order, Newton first, with
-the same pseudo-transient as the last fallback (``optran 1 1 1 0.5u 300u 100u``).
-Dynamic gmin stepping from Newton's failed iterate then finds the point at every
-corner, and the state rows show the latches in their states: 21.69, 18.85 and 25.36
-uVrms and 79.80, 78.46 and 80.40 dB at tt, ss_cold and ff_hot, in 51 to 129 s.
+Before the second start-up kick, on the wider core, gmin stepping from the design
+values failed at ff_hot and the pseudo-transient that followed stopped on "timestep
+too small". With ngspice's usual order (``optran 1 1 1``, Newton first) gmin stepping
+then passed there. On the final circuit, with the second kick, the usual order fell
+through gmin stepping into source stepping at ff_hot, while ``optran 0 1 0`` found the
+point by dynamic gmin stepping at every corner: 21.69, 18.85 and 25.36 uVrms at tt,
+ss_cold and ff_hot. The benches keep ``optran 0 1 0``. Which fallback passes moves
+with small changes of the circuit, and the state rows are what show each point right.
 
 The NaN that Newton's first pass reports comes from the extracted core. Its npn13G2
 units carry no selft parameter (see "Model of the core"), so the kit's VBIC card runs
