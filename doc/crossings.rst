@@ -15,6 +15,12 @@ other block from its schematic with estimated wire loads, unless the table names
 schematic core. signoff words its verdicts "on the schematic" in both cases, but the
 netlist of each run holds the extracted core.
 
+The runs below were made before the step to lower noise: the core with its wider
+pair and series mirror, the second start-up kick and the fast-ramp sense, the rppd
+filter, the larger output buffer and the shifters' enable-node capacitors. They were
+not rerun for that step, so they show the circuit as it was signed off, not as it now
+stands.
+
 Crossings
 ---------
 
