@@ -6,11 +6,8 @@
 set num_threads=1
 
 * OPERATING POINT
-* Newton is skipped, since its first iterate is NaN in the extracted npn units'
-* self-heating. Gmin stepping starts from the design values, and last comes a
-* pseudo-transient that ramps every source over 100 us as the chip powers up. Each
-* later analysis repeats this. The state printed below is held by rows.
-optran 0 1 0 0.5u 300u 100u
+* From the fixture with ideal logic drivers (see the fixture), by Newton or ngspice's
+* fallbacks; the state printed below is held by rows.
 op
 let vref_state_pct = abs(v(xdut.vref) - v(vref_dc)) / v(vref_dc) * 100
 let vout_state_lsb = abs(v(vout) - v(xdut.vref) * (64 + code_word) / 128) / (v(xdut.vref) / 128)

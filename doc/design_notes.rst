@@ -264,11 +264,15 @@ level, equal to the fixture's figures to five digits, and 27.191 uVrms at ss_col
 Before the second start-up kick, on the wider core, gmin stepping from the design
 values failed at ff_hot and the pseudo-transient that followed stopped on "timestep
 too small". With ngspice's usual order (``optran 1 1 1``, Newton first) gmin stepping
-then passed there. On the final circuit, with the second kick, the usual order fell
-through gmin stepping into source stepping at ff_hot, while ``optran 0 1 0`` found the
-point by dynamic gmin stepping at every corner: 21.69, 18.85 and 25.36 uVrms at tt,
-ss_cold and ff_hot. The benches keep ``optran 0 1 0``. Which fallback passes moves
-with small changes of the circuit, and the state rows are what show each point right.
+then passed there. On the circuit with the second kick, ``optran 0 1 0`` found the
+point by dynamic gmin stepping at every corner (21.69, 18.85 and 25.36 uVrms), but
+once the shifters' enable-node capacitors were in, gmin stepping failed at ff_hot in
+both forms: the usual order fell into source stepping, and ``optran 0 1 0`` into the
+pseudo-transient, which ran 13 minutes under CI load without an end. Which fallback
+passes moves with small changes of the circuit, so the noise and psrr benches are back
+on the fixture with ideal logic drivers, where Newton converges. On the final circuit
+the fixture gives 25.363 uVrms at ff_hot in 98 s, the figure of the real top level to
+five digits. The real top level for these two benches stands in the pending list.
 
 The NaN that Newton's first pass reports comes from the extracted core. Its npn13G2
 units carry no selft parameter (see "Model of the core"), so the kit's VBIC card runs

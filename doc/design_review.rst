@@ -400,11 +400,12 @@ of the setpoint chain, the DC benches on the real top level), gave these cases.
      - The noise, psrr and dac benches replaced the ten level shifters and
        vddl_detect with ideal drivers.
      - serious
-     - The noise and psrr benches run on the real top level. The dac bench keeps the
-       fixture after three attempts that missed the run budget, with the evidence
-       that the fixture changes no figure.
-     - Rows ``noise``, ``psrr`` and their state rows (every corner); the pending item
-       ``dac_top_level``.
+     - Open. The noise and psrr points on the real top level came by gmin stepping
+       until the last change of the circuit, and the dac sweep missed the run budget
+       in three attempts. All three keep the fixture, with the evidence that it
+       changes no figure.
+     - Rows ``noise``, ``psrr``, ``inl`` and their state rows (every corner); the
+       pending items ``dc_benches_top_level`` and ``dac_top_level``.
    * - 38
      - VOUT was off its own V_REF by 0.085 LSB sigma at code 63 under mismatch, 65 %
        of it the output buffer's offset, and no row held it.

@@ -1,7 +1,7 @@
 #!/usr/bin/env tclsh
 # Types out benches/include/segref_fixed_logic.spice: top/segref.spice with the ten level
-# shifters and vddl_detect replaced by ideal drivers, for the 64-code DC sweep of the dac
-# bench. Each shifter's OUT sits at the control rail and
+# shifters and vddl_detect replaced by ideal drivers, for the benches that need a DC
+# operating point (noise, psrr, dac). Each shifter's OUT sits at the control rail and
 # OUTB at VSS when its input is above half of VDDL, and the other way round below it, as
 # the shifter's output stage puts them. Newton finds no operating point with the ten
 # latches and the detector in the circuit (see the design notes); their own behaviour is

@@ -1,5 +1,6 @@
-* Whole-circuit fixture for AC and noise benches: code from .param code, test off.
-.include top/segref.spice
+* Whole-circuit fixture for DC, AC and noise benches: code from .param code, test off. The
+* level shifters and vddl_detect are ideal drivers here (see gen/fixed_logic.tcl).
+.include benches/include/segref_fixed_logic.spice
 .param code=63 ac_supply=0
 
 * SUPPLIES

@@ -36,10 +36,9 @@ Every figure is from the CI run of 2026-12-26 (`.ci/run` in a clean clone of com
 contributors, the model's equations and parameters, and the main curves. The bandgap
 core is drawn: every whole-circuit and block bench simulates its Magic extraction
 (capacitance only), and every other block its schematic with estimated wire loads. The
-noise and psrr benches run on the real top level. The dac bench's 64-code DC sweep
-uses the whole circuit with ideal drivers in place of the level shifters and
-vddl_detect, which `signoff/pending` lists with its reason (see `doc/design_notes.rst`,
-"Operating point of the DC benches"). The corners are tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, -40 C, worst-case
+noise, psrr and dac benches use the whole circuit with ideal drivers in place of the
+level shifters and vddl_detect, which `signoff/pending` lists with its reason (see
+`doc/design_notes.rst`, "Operating point of the DC benches"). The corners are tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, -40 C, worst-case
 passives) and ff_hot (ff, 3.6 V, 125 C, best-case passives).
 
 <!-- BEGIN RESULTS: typed out by gen/datasheet.tcl -->
@@ -115,7 +114,7 @@ types out the datasheet's tables and plots and the results table below from a ke
 | `rtl/segref_ctrl.sv` | the test sequencer |
 | `flow/` | the stock OpenROAD flow of the sequencer: its configuration, constraints and hooks, and `run.tcl`, the bench that runs it and reads its slacks and route violations |
 | `model/` | the Verilog-A model (`segref.va`), the block simulations and the fit of its parameters, the `model` bench, and the long records on the model |
-| `benches/` | plain ngspice decks, one a bench, and the sequencer's Icarus testbenches (`segref_ctrl_tb.sv`, `segref_ctrl_reset_tb.sv`) with the command bench that runs them (`sequencer.tcl`); `benches/include/` holds the fixtures. The device-voltage commands (`hv_devices.ctl`, `hvrail_devices.ctl`) are typed out by `gen/hv_devices.tcl`, and the dac bench's top level with ideal logic drivers (`segref_fixed_logic.spice`) by `gen/fixed_logic.tcl` |
+| `benches/` | plain ngspice decks, one a bench, and the sequencer's Icarus testbenches (`segref_ctrl_tb.sv`, `segref_ctrl_reset_tb.sv`) with the command bench that runs them (`sequencer.tcl`); `benches/include/` holds the fixtures. The device-voltage commands (`hv_devices.ctl`, `hvrail_devices.ctl`) are typed out by `gen/hv_devices.tcl`, and the DC benches' top level with ideal logic drivers (`segref_fixed_logic.spice`) by `gen/fixed_logic.tcl` |
 | `layout/` | `bgr_core.tcl`, the Magic Tcl script that draws the core; `extblock.py`, the KLayout step that adds the EXTBlock layer Magic does not write; `png.py` and `bgr_core.png`, the plot of the drawn core |
 | `scripts/` | measurement code (box-method TC, endpoint-fit INL, run time) |
 | `crossings/` | the runner and configuration of the runs at the crossings of the specification's ranges (`make crossings`, outside CI) |
