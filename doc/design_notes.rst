@@ -247,12 +247,11 @@ VFILT, VOUT, the rail and its filter node, and the reference copy's V_REF) bring
 point in about a minute at ss_cold (63 s for the noise bench in a ``signoff sim`` run,
 75 s in CI; 27.2 uVrms of noise).
 
-Superseded for the noise and psrr benches, which now run on ``top/segref.spice`` as it
-is. The statement above that nodesets from the end of a 300 us power-up did not
-converge no longer holds for the circuit as it stands: the review of the signed-off
-circuit found the noise and psrr points at every corner with such nodesets, with the
-same figures as the fixture to five digits. The benches take a simpler route to the
-same state. ``optran 0 1 0 0.5u 300u 100u`` skips Newton, tries gmin stepping and
+The statement above that nodesets from the end of a 300 us power-up did not converge
+no longer holds for the signed-off circuit: the review of that circuit found the noise
+and psrr points at every corner with such nodesets, with the same figures as the
+fixture to five digits. For this step the benches were moved to ``top/segref.spice`` as
+it is, by a simpler route to the same state. ``optran 0 1 0 0.5u 300u 100u`` skips Newton, tries gmin stepping and
 last a pseudo-transient that ramps every source over 100 us, so the latches and the
 detector resolve as they do when the chip powers up. On the circuit with the rppd
 filter and the larger output buffer (before the core's noise change), ``signoff sim``
@@ -294,10 +293,10 @@ Three attempts on the real top level at tt missed the 5-minute run budget:
 - One transient that steps the 64 codes every 50 us after a 300 us power-up (3.5 ms).
   It had not finished after 21 minutes and was stopped.
 
-With no latch in the fixture, a code change moves only ideal drivers, and the first
+With no latch in the fixture, a code change moves only ideal drivers, and the second
 attempt's figures show the fixture changes no figure beyond that tolerance. The noise
-and psrr benches, which do run on the real top level, agree with the fixture to five
-digits.
+and psrr benches agreed with the fixture to five digits wherever they ran on the real
+top level.
 
 Level-shifter charge injection
 ------------------------------
