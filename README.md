@@ -30,8 +30,11 @@ stepped by a small SystemVerilog sequencer on the tester clock.
 
 ## Results
 
-Every figure is from the CI run of 2026-12-26 (`.ci/run` in a clean clone of commit
-6e9ca7e), through `signoff run` of both configurations. The datasheet,
+Every figure below is from the CI run of 2026-12-26 (`.ci/run` in a clean clone of
+commit 6e9ca7e), through `signoff run` of both configurations, and so predates the step
+to lower noise (the core's wider pair and series mirror, the second start-up kick, the
+rppd filter and the larger output buffer). The table and the datasheet were not typed
+out again for that step. `signoff run` prints the figures of the circuit as it stands. The datasheet,
 `doc/datasheet.rst`, gives every row at every corner with its source, the largest noise
 contributors, the model's equations and parameters, and the main curves. The bandgap
 core is drawn: every whole-circuit and block bench simulates its Magic extraction
