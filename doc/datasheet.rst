@@ -184,25 +184,30 @@ estimated wire loads. A row that holds fewer corners says why in its configurati
 Stretch rows
 ~~~~~~~~~~~~
 
-Every row is met at every corner. Both stretch rows are met too: the output noise is
-at most 41.90 uVrms against the stretch 60 uVrms, and the sigma of V_REF is 4.47 mV
-against the stretch 5 mV.
+Every row of the specification is met at every corner, and both stretch rows are met
+too: the output noise is at most 25.36 uVrms against the stretch 60 uVrms, and the
+sigma of V_REF is at most 5 mV. The project's own rows that are not met yet (the
+device voltages while the core is off after a 10 us supply ramp, and the control rail
+after a supply dip) stand in ``signoff/pending`` with their reasons.
 
-Beyond the locked corners, each block's shortest bench was run at six crossings of
-the specification's ranges (``make crossings``, outside CI), where every row was met.
-The dac crossing runs were made before the control rail and level shifters took their
-present sizes; the others were made on them.
+The runs at six crossings of the specification's ranges (``make crossings``, outside
+CI) were made on the circuit as first signed off, before the step to lower noise, and
+were not repeated for it.
 
 Noise
 -----
 
 The output noise is integrated from 10 Hz to 100 kHz at code 63 by ``.noise`` in the
-noise bench, which also integrates each device's share. Most of the noise power comes
-from the core's mirror (xmpa, xmpb, xmpo) and NMOS pair (xmna, xmnb), whose band lies
-mostly below the filter's corner of about 16 kHz, so the filter passes it. The
-filter's own rhigh resistor and the output buffer follow. Extracted core devices are
-named after the schematic device with the same nets, their fingers summed, and a
-block is named by its instance in the top level (xcore, xfilter, xoutbuf).
+noise bench, which also integrates each device's share and writes every source's
+spectrum, from which the bench prints each block's density at 10 Hz and 10 kHz. The
+core's flicker noise is lowered where it is made: its NMOS pair is four times wider
+at L = 10 um, and its mirror and output leg are four 10 um units in series. About half
+of what the core still gives is white (channel noise, R1, the npn shot noise), which
+the rppd filter of 210 kOhm and 40 pF cuts above about 16 kHz. The filter's own kT/C
+noise and the output buffer, whose input pair and stacked load mirror set its white
+noise, follow. Extracted core devices are named after the schematic device with the
+same nets, their fingers summed, and a block is named by its instance in the top level
+(xcore, xfilter, xoutbuf).
 
 .. image:: plots/noise_density.png
 
@@ -278,7 +283,13 @@ Supply rejection at VOUT, from the psrr bench (whole circuit, code 63):
 
 .. image:: plots/psrr.png
 
-INL of the 64 codes against the endpoint line, from the dac bench's DC sweep:
+INL of the 64 codes against the endpoint line, from the dac bench's DC sweep. At
+typical the figure is mostly the solver's tolerance: reltol of 1e-4 limits it to about
+0.003 LSB, and a run at 1e-7 reads 0.0002 LSB. Under 30 mismatch samples the INL and
+VOUT against the device's own V_REF are as below.
+
+.. include:: datasheet_mismatch.rst
+
 
 .. image:: plots/inl.png
 
@@ -291,8 +302,11 @@ Drawn core
 ----------
 
 The core is laid out by ``layout/bgr_core.tcl`` in Magic from the kit's device
-generators (51,787 um2 in the same run). The plot is made by ``make layout-png`` from
-that script. The npn array is common-centroid with a ring of dummies, and
-R1 and R2 are interleaved units of one rppd segment.
+generators (87,088 um2 in the drawn core's configuration). The plot is made by
+``make layout-png`` from that script. The npn array is common-centroid with a ring of
+dummies, and R1 and R2 are interleaved units of one rppd segment. The NMOS pair lies
+in four rows of 40 um fingers, each row the reverse of the one facing it across the
+centre, and each mirror chain is four series fingers, one from each unit, placed so
+that every unit is point-symmetric about the centre, with dummies at the row ends.
 
 .. image:: ../layout/bgr_core.png
