@@ -29,12 +29,6 @@ xl2 p2 VSS VDD VDD sg13_hv_pmos w=0.3u l=10u             ; matches xl1
 * with a dip under 0.1 V, and the flip, about 2 uA into 60 fF, stays under 0.1 us.
 xcx x VSS cap_cmim w=5.8u l=5.8u                         ; 50 fF
 xcy y VSS cap_cmim w=5.8u l=5.8u                         ; matches xcx
-* HOLD turns the enable devices off in a few nanoseconds while an input device is off,
-* and their gate charge lands on the node between the two, which then floats. On the
-* bare node s1 fell to -0.34 V under x at the rail, 3.30 V across xn1 at ss_cold. 50 fF
-* on s1 and s2 hold that dip to 0.06 V.
-xcs1 s1 VSS cap_cmim w=5.8u l=5.8u                       ; as xcx
-xcs2 s2 VSS cap_cmim w=5.8u l=5.8u                       ; matches xcs1
 
 * OUTPUT BUFFERS
 * A small first inverter keeps the latch nodes light and the slow latch edges from

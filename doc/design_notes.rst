@@ -640,3 +640,8 @@ in 0.54 ns, s1 floats between the off input device and the enable device turning
 and the enable device's channel charge pushed s1 to -0.340 V while x sat at 2.9545 V.
 50 fF on s1 and s2 takes that charge: on a single-shifter deck s1 dips to -0.059 V
 in place of -0.331 V, and the bench now peaks at 3.097 V at ss_cold, on xap.
+
+The capacitors were taken out again. With the signed-off rail, charging them as HOLD
+releases pulled the rail to 2.670 V at ss_cold in the late-VDDL bench, under the
+row's 2.7 V (2.81 V with the comparator rail that they were first tried with). xn1
+is back at its 4 mV of margin, and the case stays open.
