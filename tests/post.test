@@ -134,12 +134,48 @@ test dac-post-unset {an unset SIGNOFF_DIR fails} -body {
 
 # NOISE_POST
 # Thermal noise of 10 kOhm (block one) and 40 kOhm (block two) on one node at 27 C.
+# ngspice writes the raw file of cases/noise_raw/noise_probe.sp here, and the garbled
+# cases are made from it: 9 vectors at 5 points (10 Hz to 100 kHz), 72 bytes a point.
 
 set four_kt [expr {4 * 1.380649e-23 * 300.15}]
 set parallel [expr {1e4 * 4e4 / 5e4}]
+set raw_cases [makeDirectory noise_cases]
+
+proc write_raw {folder bytes} {
+    file mkdir $folder
+    set channel [open [file join $folder noise_density.raw] wb]
+    puts -nonewline $channel $bytes
+    close $channel
+}
+
+file mkdir $raw_cases/good
+file copy -force $cases/noise_raw/noise_probe.sp $raw_cases/good/
+exec sh -c "cd '$raw_cases/good' && ngspice -b noise_probe.sp > probe.log 2>&1"
+set channel [open $raw_cases/good/noise_density.raw rb]
+set raw [read $channel]
+close $channel
+set data_start [expr {[string first "Binary:\n" $raw] + 8}]
+set header [string range $raw 0 [expr {$data_start - 1}]]
+set data [string range $raw $data_start end]
+
+write_raw $raw_cases/truncated [string range $raw 0 end-8]
+
+# vector 7 (rb_thermal) at the first point
+write_raw $raw_cases/nan "$header[string replace $data 56 63 [binary format q NaN]]"
+
+# every frequency ten times higher, so no point lies at 10 Hz
+set shifted $data
+for {set point 0} {$point < 5} {incr point} {
+    set offset [expr {$point * 72}]
+    binary scan [string range $shifted $offset [expr {$offset + 7}]] q frequency
+    set shifted [string replace $shifted $offset [expr {$offset + 7}] [binary format q [expr {$frequency * 10}]]]
+}
+write_raw $raw_cases/no_point "$header$shifted"
+
+write_raw $raw_cases/complex "[string map {"Flags: real" "Flags: complex"} $header]$data"
 
 test noise-post-ngspice {ngspice's own noise of two resistors gives each block's density} -body {
-    lassign [run_post $scripts/noise_post.tcl $cases/noise_raw] status output errors
+    lassign [run_post $scripts/noise_post.tcl $raw_cases/good] status output errors
     set result [list $status $errors]
     foreach label {10hz 10khz} {
         lappend result [near [expr {sqrt($four_kt * $parallel) * 1e9}] [figure $output density_${label}_nv] 2e-3]
@@ -150,23 +186,23 @@ test noise-post-ngspice {ngspice's own noise of two resistors gives each block's
 } -result {0 {} 1 1 1 1 1 1}
 
 test noise-post-missing {a missing raw file fails} -body {
-    run_post $scripts/noise_post.tcl $cases/noise_missing
+    run_post $scripts/noise_post.tcl $raw_cases/missing
 } -match glob -result {1 {} {noise_post: *noise_density.raw: no such file}}
 
 test noise-post-truncated {a raw file cut short fails} -body {
-    run_post $scripts/noise_post.tcl $cases/noise_truncated
+    run_post $scripts/noise_post.tcl $raw_cases/truncated
 } -match glob -result {1 {} {noise_post: *352 bytes of data, expected 360}}
 
 test noise-post-nan {a NaN density fails} -body {
-    run_post $scripts/noise_post.tcl $cases/noise_nan
+    run_post $scripts/noise_post.tcl $raw_cases/nan
 } -match glob -result {1 {} {noise_post: *onoise_r.xdut.xtwo.rb_thermal is NaN at 10, not a finite number}}
 
 test noise-post-no-point {a spectrum without a 10 Hz point fails} -body {
-    run_post $scripts/noise_post.tcl $cases/noise_no_point
+    run_post $scripts/noise_post.tcl $raw_cases/no_point
 } -match glob -result {1 {} {noise_post: *no point at 10 (scale from 100.0 to 1000000.0*)}}
 
 test noise-post-complex {a complex plot is not read} -body {
-    run_post $scripts/noise_post.tcl $cases/noise_complex
+    run_post $scripts/noise_post.tcl $raw_cases/complex
 } -match glob -result {1 {} {noise_post: *flags 'complex', only real plots are read}}
 
 test noise-post-unset {an unset SIGNOFF_DIR fails} -body {
@@ -195,5 +231,7 @@ test setpoint-table-no-vref {a sweep without V_REF fails} -body {
 test setpoint-table-short {a sweep short of 64 codes fails} -body {
     run_table $cases/setpoint_short/dac.dat
 } -match glob -result {1 {setpoint_table: *63 codes, expected 64}}
+
+removeDirectory noise_cases
 
 cleanupTests

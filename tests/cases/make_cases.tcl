@@ -87,42 +87,6 @@ write_case $root/columns/inf.dat [garble $good 1 1 inf]
 write_case $root/columns/minus_inf.dat [garble $good 1 1 -inf]
 write_case $root/columns/hex.dat [garble $good 1 1 0x1F]
 
-# NOISE RAW FILES
-# Variants of ngspice's own raw file of noise_raw/noise_probe.sp, which holds 9
-# vectors at 5 points (10 Hz to 100 kHz), each point 72 bytes after the header.
-
-set channel [open $root/noise_raw/noise_density.raw rb]
-set raw [read $channel]
-close $channel
-set data_start [expr {[string first "Binary:\n" $raw] + 8}]
-set header [string range $raw 0 [expr {$data_start - 1}]]
-set data [string range $raw $data_start end]
-
-proc write_binary {path bytes} {
-    file mkdir [file dirname $path]
-    set channel [open $path wb]
-    puts -nonewline $channel $bytes
-    close $channel
-}
-
-write_binary $root/noise_truncated/noise_density.raw [string range $raw 0 end-8]
-
-# vector 7 (rb_thermal) at the first point
-set offset [expr {7 * 8}]
-write_binary $root/noise_nan/noise_density.raw \
-    "$header[string replace $data $offset [expr {$offset + 7}] [binary format q NaN]]"
-
-# every frequency ten times higher, so no point lies at 10 Hz
-set shifted $data
-for {set point 0} {$point < 5} {incr point} {
-    set offset [expr {$point * 72}]
-    binary scan [string range $shifted $offset [expr {$offset + 7}]] q frequency
-    set shifted [string replace $shifted $offset [expr {$offset + 7}] [binary format q [expr {$frequency * 10}]]]
-}
-write_binary $root/noise_no_point/noise_density.raw "$header$shifted"
-
-write_binary $root/noise_complex/noise_density.raw "[string map {"Flags: real" "Flags: complex"} $header]$data"
-
 # SETPOINT TABLES
 # vout = (64 + code) / 128 of 1.04 V, with code 5 a quarter LSB high
 
