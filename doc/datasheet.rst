@@ -184,11 +184,14 @@ estimated wire loads. A row that holds fewer corners says why in its configurati
 Stretch rows
 ~~~~~~~~~~~~
 
-Every row of the specification is met at every corner, and both stretch rows are met
-too: the output noise is at most 25.36 uVrms against the stretch 60 uVrms, and the
-sigma of V_REF is at most 5 mV. The project's own rows that are not met yet (the
-device voltages while the core is off after a 10 us supply ramp, and the control rail
-after a supply dip) stand in ``signoff/pending`` with their reasons.
+The tables above are from the CI run of 6e9ca7e, before the step to lower noise, and
+were not typed out again for it. In a later CI run of 2b70fe4 (extracted core, stopped
+before its verdict, see the README), the noise bench gave 21.69, 18.85 and 25.36 uVrms
+at tt, ss_cold and ff_hot, the mismatch bench a sigma of V_REF of 4.12 mV in an
+earlier ``signoff sim`` run, and every row of the specification read in that run was
+met. The project's own rows that are not met yet (the device voltages while the core
+is off after a 10 us supply ramp, and the control rail after a supply dip) stand in
+``signoff/pending`` with their reasons.
 
 The runs at six crossings of the specification's ranges (``make crossings``, outside
 CI) were made on the circuit as first signed off, before the step to lower noise, and

@@ -397,7 +397,7 @@ of the setpoint chain, the DC benches on the real top level), gave these cases.
      - Open. 50 fF on the shifters' enable nodes took the charge but pulled the
        signed-off rail under 2.7 V at ss_cold as HOLD released, and was taken out.
      - Row ``device_voltage_late_vddl`` (bench late_vddl, every corner), met by
-       4 mV at ss_cold.
+       4 mV at ss_cold in the CI run of the signed-off circuit.
    * - 37
      - The noise, psrr and dac benches replaced the ten level shifters and
        vddl_detect with ideal drivers.
