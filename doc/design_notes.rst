@@ -641,7 +641,11 @@ and the enable device's channel charge pushed s1 to -0.340 V while x sat at 2.95
 50 fF on s1 and s2 takes that charge: on a single-shifter deck s1 dips to -0.059 V
 in place of -0.331 V, and the bench now peaks at 3.097 V at ss_cold, on xap.
 
-The capacitors were taken out again. With the signed-off rail, charging them as HOLD
-releases pulled the rail to 2.670 V at ss_cold in the late-VDDL bench, under the
-row's 2.7 V (2.81 V with the comparator rail that they were first tried with). xn1
-is back at its 4 mV of margin, and the case stays open.
+The capacitors were taken out again when the late-VDDL bench read 2.670 V on the rail
+at ss_cold, under the row's 2.7 V (2.81 V with the comparator rail they were first
+tried with). That was not their doing: without them the bench reads the same 2.670 V
+at 200 us, where VDDL starts to rise, and 3.2954 V on xn1 (``signoff sim`` of fb26e1c
+at ss_cold, extracted core). The rail is still coming up at that time, rather than
+dipping at a code edge. The signed-off circuit read 2.804 V there, and the wider core
+turns on about 10 us later at ss_cold. The cause was not traced further, and the row
+stands in the pending list as a regression of this step.
