@@ -104,6 +104,15 @@ Modes
 In normal operation test is low. The sequencer passes code_in to CODE and holds EN at
 0000, so every test channel is open and VOUT follows CODE.
 
+Until VDDL is up, a detector on the control rail holds every level shifter low,
+whatever CODE and EN carry: the circuit reads CODE as 0 and EN as 0000, so VOUT sits
+at V_REF/2, the lowest setpoint, and every test channel is open. VOUT takes the code
+on CODE only once VDDL is up and the detector releases the shifters. A regulator
+referenced to VOUT therefore runs at the lowest setpoint while VDDL is absent, so VDDL
+should come from a supply that does not depend on VOUT. The late_vddl bench reads
+VOUT in this state 190 us after VDDL has gone (its codes row, under Figures); no
+bench reads VOUT in a power-up with VDDL never present.
+
 Under TEST the sequencer steps on each rising tck edge through the table below and
 wraps from step 11 to step 0. A reset, or test going low, returns it to step 0 and
 opens every channel at once. The tester capacitor holds the pin through each blank
