@@ -1,6 +1,6 @@
 .. Typed out by gen/datasheet.tcl; edit the generator or rerun it, not this file.
 
-Fitted by the model bench of the CI run of commit 6e9ca7e, 2026-12-26, at each corner, from its own block runs. The unit counts are the design's and are not fitted.
+Fitted by the model bench of the CI run of commit d89a164, 2026-12-27, at each corner, from its own block runs. The unit counts are the design's and are not fitted.
 
 .. list-table:: Model parameters
    :header-rows: 1

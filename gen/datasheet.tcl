@@ -451,8 +451,8 @@ foreach corner $corners {
 foreach corner {tt ff_hot} {
     set post [read_text [file join $run spec noise $corner post.log]]
     set lines {}
-    foreach {label frequency} {total "" core _core refbuf _refbuf outbuf _outbuf filter _filter tree _tree string _string} {
-        set row [list $label]
+    foreach {block_name frequency} {total "" core _core refbuf _refbuf outbuf _outbuf filter _filter tree _tree string _string} {
+        set row [list $block_name]
         foreach band {10hz 10khz} {
             if {[regexp -line "^density_${band}${frequency}_nv = (\\S+)\$" $post -> value]} {
                 lappend row [number $value]

@@ -30,11 +30,10 @@ stepped by a small SystemVerilog sequencer on the tester clock.
 
 ## Results
 
-Every figure below is from the CI run of 2026-12-26 (`.ci/run` in a clean clone of
-commit 6e9ca7e), through `signoff run` of both configurations, and so predates the step
-to lower noise (the core's wider pair and series mirror, the second start-up kick, the
-rppd filter and the larger output buffer). The table and the datasheet were not typed
-out again for that step. `signoff run` prints the figures of the circuit as it stands. The datasheet,
+Every figure below is from the CI run of 2026-12-27 (`.ci/run` in a clean clone of
+commit d89a164), through `signoff run` of both configurations, after the step to lower
+noise (the core's wider pair and series mirror, the second start-up kick, the rppd
+filter and the larger output buffer). The datasheet,
 `doc/datasheet.rst`, gives every row at every corner with its source, the largest noise
 contributors, the model's equations and parameters, and the main curves. The bandgap
 core is drawn: every whole-circuit and block bench simulates its Magic extraction
@@ -45,25 +44,25 @@ level shifters and vddl_detect, which `signoff/pending` lists with its reason (s
 passives) and ff_hot (ff, 3.6 V, 125 C, best-case passives).
 
 <!-- BEGIN RESULTS: typed out by gen/datasheet.tcl -->
-Figures of the specification from the CI run of commit 6e9ca7e, 2026-12-26.
+Figures of the specification from the CI run of commit d89a164, 2026-12-27.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | Status |
 |---|---|---|---|---|---|---|
-| Box-method TC of V_REF, -40 to 125 C | at most 60 ppm/C | 8.974 | 16.72 | 16.71 | tc, extracted core | met |
-| Sigma of V_REF at 27 C and 3.3 V under mismatch | at most 8 mV | 4.472 |  |  | mismatch, extracted core | met |
-| Integrated output noise, 10 Hz to 100 kHz | at most 100 uVrms | 32.99 | 27.23 | 41.90 | noise, extracted core | met |
-| PSRR at 1 kHz at the output | at least 46 dB | 79.84 | 78.39 | 78.53 | psrr, extracted core | met |
-| DAC INL, endpoint fit, over all 64 codes | at most 0.5 LSB | 0.0034 | 0.0033 | 0.0061 | dac, extracted core | met |
-| Output error 300 us after a 100 us supply ramp begins | at most 0.5 % | 0.033 | 0.042 | 0.058 | startup, extracted core | met |
-| Supply current | at most 200 uA | 141.1 |  |  | idle, extracted core | met |
-| Integrated output noise, stretch | at most 60 uVrms | 32.99 | 27.23 | 41.90 | noise, extracted core | met (stretch) |
-| Sigma of V_REF, stretch | at most 5 mV | 4.472 |  |  | mismatch, extracted core | met (stretch) |
-| Whole-circuit setpoint error, typical | at most 0.5 LSB | 0.042 |  |  | setpoint, extracted core | met |
-| Whole-circuit setpoint error | at most 0.5 LSB | 0.042 | 0.03 | 0.074 | setpoint, extracted core | met |
-| Tester pin against the routed node, four channels and four codes | at most 1 mV | 0.0006 | 0.025 | 0.002 | testmode, extracted core | met |
-| Reference buffer phase margin, string load | at least 45 deg | 100.9 | 99.15 | 98.42 | refbuf_loop, extracted core | met |
-| Output buffer phase margin, 10 and 100 pF, with and without the tester on TPIN | at least 45 deg | 64.47 | 65.60 | 61.79 | outbuf_loop, extracted core | met |
-| Verilog-A model against transistors, V_REF from -40 to 125 C | at most 2 mV | 0.126 | 0.09 | 0.189 | model, model against the extracted core | met |
+| Box-method TC of V_REF, -40 to 125 C | at most 60 ppm/C | 9.083 | 16.66 | 16.95 | tc, extracted core | met |
+| Sigma of V_REF at 27 C and 3.3 V under mismatch | at most 8 mV | 4.117 |  |  | mismatch, extracted core | met |
+| Integrated output noise, 10 Hz to 100 kHz | at most 100 uVrms | 21.69 | 18.85 | 25.36 | noise, extracted core | met |
+| PSRR at 1 kHz at the output | at least 46 dB | 80.36 | 78.90 | 81.01 | psrr, extracted core | met |
+| DAC INL, endpoint fit, over all 64 codes | at most 0.5 LSB | 0.0035 | 0.0033 | 0.0099 | dac, extracted core | met |
+| Output error 300 us after a 100 us supply ramp begins | at most 0.5 % | 0.032 | 0.025 | 0.062 | startup, extracted core | met |
+| Supply current | at most 200 uA | 152.2 |  |  | idle, extracted core | met |
+| Integrated output noise, stretch | at most 60 uVrms | 21.69 | 18.85 | 25.36 | noise, extracted core | met (stretch) |
+| Sigma of V_REF, stretch | at most 5 mV | 4.117 |  |  | mismatch, extracted core | met (stretch) |
+| Whole-circuit setpoint error, typical | at most 0.5 LSB | 0.041 |  |  | setpoint, extracted core | met |
+| Whole-circuit setpoint error | at most 0.5 LSB | 0.041 | 0.028 | 0.077 | setpoint, extracted core | met |
+| Tester pin against the routed node, four channels and four codes | at most 1 mV | 0.001 | 0.025 | 0.002 | testmode, extracted core | met |
+| Reference buffer phase margin, string load | at least 45 deg | 100.9 | 99.20 | 98.41 | refbuf_loop, extracted core | met |
+| Output buffer phase margin, 10 and 100 pF, with and without the tester on TPIN | at least 45 deg | 63.60 | 65.05 | 59.95 | outbuf_loop, extracted core | met |
+| Verilog-A model against transistors, V_REF from -40 to 125 C | at most 2 mV | 0.085 | 0.083 | 0.121 | model, model against the extracted core | met |
 | Sequencer self-checking bench failures | at most 0 | 0 |  |  | sequencer, RTL in Icarus | met |
 | Unknown outputs after reset | at most 0 | 0 |  |  | sequencer, RTL in Icarus | met |
 | Worst setup slack, slow and fast | at least 0 ns | 59.17 |  |  | flow, routed in OpenROAD | met |
@@ -72,15 +71,23 @@ Figures of the specification from the CI run of commit 6e9ca7e, 2026-12-26.
 <!-- END RESULTS -->
 
 Every bench that starts from an operating point holds its state by rows: V_REF within
-0.0001 % of the reference copy, VOUT within 0.075 LSB of its code, and the rail within
-2.3 mV of 17/6 of V_REF in every run above. Both configurations end SIGNOFF PASS. The
-whole circuit's meets all 65 of its rows and catches its three planted faults (a short
-start-up sense device, R2 one unit short, a lost blank step in the sequencer). The
-drawn core's passes DRC with the kit's deck, LVS, its TC row on the extraction and its
-layout fault.
+0.0001 % of the reference copy, VOUT within 0.08 LSB of its code, and the rail within
+2.3 mV of 17/6 of V_REF in every run above. Every row of the specification is met. The
+whole circuit's configuration ends SIGNOFF OPEN, not signed off: it meets 77 of its 81
+rows and catches its three planted faults (a short start-up sense device, R2 one unit
+short, a lost blank step in the sequencer). The four rows it misses are the project's
+own, all at one corner: the device voltage while the core is off after a 10 us supply
+ramp (3.582 V at ff_hot, against 3.3 V), the control rail and the device voltage after
+a supply dip (3.599 and 3.600 V at ff_hot, against 3.3 V), and the lowest control rail
+as VDDL arrives late (2.670 V at ss_cold, against 2.7 V). That last row was met when
+the specification was signed off (2.804 V) and is missed since the step to lower
+noise. The drawn core's configuration ends SIGNOFF PASS: DRC with the kit's deck, LVS,
+its TC row on the extraction and its layout fault.
 
-`signoff/pending`, which CI prints, holds one item: the specification's two kit rules,
-which signoff's DRC of the drawn core checks with the kit's own deck.
+`signoff/pending`, which CI prints, holds those four rows with their figures and
+reasons, the noise, psrr and dac benches on the real top level, the drawn setpoint
+chain's configuration, and the specification's two kit rules, which signoff's DRC of
+the drawn core checks with the kit's own deck.
 
 ## Getting started
 
@@ -129,11 +136,12 @@ types out the datasheet's tables and plots and the results table below from a ke
 
 Each bench prints the elapsed time of its one-thread ngspice run (`wall_time_s`),
 which ngspice 45 reports in place of CPU time. In the CI run that made the figures
-above, with eight runs sharing eight cores, the longest whole-circuit runs were
-late_vddl (584 to 852 s), testmode (571 to 637 s) and setpoint (329 to 413 s). Their
-transients run with a 0.1 us largest step (50 ns for late_vddl), which they need to
-pass the control rail's rise and the release of HOLD (see `doc/design_notes.rst`).
-The hvrail bench takes about 436 s at ff_hot (10 to 21 s elsewhere), the model bench
-31 to 33 s a corner and the flow 45 s. The whole of `.ci/run` took 1768 s:
-1594 s for the whole circuit's rows and 126 s for its faults, then under a minute for
+above, with up to eight runs sharing eight cores, 15 ngspice runs took longer than
+5 minutes: dac at ss_cold (1720 s, with its 30 mismatch samples), setpoint (872 to
+1260 s), testmode (840 to 1070 s), late_vddl (814 to 987 s), idle (356 to 581 s) and
+startup at tt and ss_cold (564 and 571 s). These are over the project's 5-minute budget
+for one run and are not mended yet. The transients run with a 0.1 us largest step
+(50 ns for late_vddl), which they need to pass the control rail's rise and the release
+of HOLD (see `doc/design_notes.rst`). The whole of `.ci/run` took about 51 minutes:
+2848 s for the whole circuit's rows and 142 s for its faults, then about a minute for
 the drawn core's configuration.
